@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest signoff pending gmid plots clean
+.PHONY: all sim test pytest layout signoff pending gmid plots clean
 
 all: sim
 
@@ -20,8 +20,12 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# gm_main's drawing, from its script (the GDS is built, never committed)
+layout:
+	$(PYTHON) layout/gm_main.py build/gds/gm_main.gds
+
 # every configuration whole; only SIGNOFF PASS or SIGNOFF OPEN (all that fails is pending) passes
-signoff:
+signoff: layout
 	@mkdir -p build; set -eo pipefail; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \

@@ -28,10 +28,9 @@ xcp vbp vdd cap_cmim w=26u l=26u
 * 4.3 PMOS units on vbp: 43 uA into the replica sets vcm at 0.575 V at tt, 0.634 V at ss_cold
 * and 0.504 V at ff_hot (bias_dc); 10 % more current raises vcm about 9 mV
 xmp2 vcm vbp vdd vdd sg13_lv_pmos w=8.6u l=0.5u ng=5
-* quarter-size gm_main half, every terminal on vcm: at s = 1/4 M2, M3, M7 and M9 keep the 1 um
-* fingers of gm_main, M1 is one 0.5 um finger and M8 one 1.25 um finger; a gm_main half at gate
-* voltage vcm carries 4 x 43 uA plus what its V_ctr device gains at 0.70 V over vcm, about
-* 0.2 mA at tt
+* quarter-size transconductor half in 1 um fingers, every terminal on vcm (M1 one 0.5 um finger,
+* M8 one 1.25 um finger); the drawn gm_main half, in wider fingers and resized to the same
+* current (src/gm_main.sp), carries 216 uA at gate voltage vcm and V_ctr 0.70 V at tt (bias_dc)
 xrep vcm vcm vcm vcm vss gmhalf s=0.25
 * vcm decoupling
 * 1.4 pF to ground against the replica's 2-3 kOhm
