@@ -42,10 +42,11 @@ gmid:
 	$(PYTHON) tools/gmid.py
 
 # datasheet plots from fresh typical runs
-plots:
+plots: layout
 	signoff sim signoff/hacif.toml gm_dc --corner tt
 	$(PYTHON) tools/plot_gm.py
 	$(PYTHON) tools/plot_ac.py
+	$(PYTHON) tools/plot_layout.py
 
 clean:
 	rm -rf build

@@ -170,6 +170,16 @@ def load_rows():
     return [r25, r50]
 
 
+def n_sd(fs):
+    """Source and drain buses under a row."""
+    return len({n for f in fs for n in f[3:5]})
+
+
+def row_top(fs):
+    """Height of a row from its islands' bottom to the top of its gate buses."""
+    return max(f[0] for f in fs) + GATE_CNT_Y + 0.45 + len({f[2] for f in fs}) * BUS_PITCH
+
+
 def row_width(fs):
     return sum(2 * SD + f[1] for f in fs) + ACT_SP * (len(fs) - 1)
 
@@ -180,17 +190,23 @@ def build(path):
     nrows = half_rows()
     prows = load_rows()
     width = max(row_width(r) for r in nrows + prows)
+    # NMOS rows, each above a substrate tap strip; one extra gap evens the wings' row centres
+    # (left wing: rows 0 and 3, right wing: rows 1 and 2)
+    centres = []
     y = 0.0
-    x_lo = 1e9
-    x_hi = -1e9
-    # NMOS rows, each above a substrate tap strip
     for fs in nrows:
+        y_row = y + 1.1 + n_sd(fs) * BUS_PITCH
+        centres.append(y_row + max(f[0] for f in fs) / 2)
+        y = y_row + row_top(fs) + 0.3
+    delta = centres[1] + centres[2] - centres[0] - centres[3]
+    gaps = [0.0, max(0.0, -delta), 0.0, max(0.0, delta)]
+    y = 0.0
+    for fs, gap in zip(nrows, gaps):
+        y += gap
         x0 = (width - row_width(fs)) / 2
-        nb = len({n for f in fs for n in f[3:5]})
-        y_row = y + 1.1 + nb * BUS_PITCH
+        y_row = y + 1.1 + n_sd(fs) * BUS_PITCH
         tap_strip(top, 0.0, width, y + 0.35, "vss", "p")
-        x1, y_top, _ = finger_row(top, fs, x0, y_row, "n")
-        x_lo, x_hi = min(x_lo, x0), max(x_hi, x1)
+        _, y_top, _ = finger_row(top, fs, x0, y_row, "n")
         y = y_top + 0.3
     tap_strip(top, 0.0, width, y + 0.35, "vss", "p")
     y += 0.7
@@ -199,8 +215,7 @@ def build(path):
     y = y_nw + 0.3
     for fs in prows:
         x0 = (width - row_width(fs)) / 2
-        nb = len({n for f in fs for n in f[3:5]})
-        y_row = y + 1.1 + nb * BUS_PITCH
+        y_row = y + 1.1 + n_sd(fs) * BUS_PITCH
         tap_strip(top, 0.0, width, y + 0.35, "vdd", "n")
         x1, y_top, _ = finger_row(top, fs, x0, y_row, "p")
         y = y_top + 0.3
