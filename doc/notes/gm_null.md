@@ -44,3 +44,9 @@ so those 160 MHz lines mix with the tones into the IM3 bins. With the feed-forwa
 L 0.5 um its pole sat near 400 MHz, and its lag at 160 MHz left 0.16 mV of 160 MHz common mode
 on a node (gm_im3 record at tt), whatever the mirror ratio. Fix: the mirror at L 0.25 um (pole
 near 1 GHz) halved that line to 0.075 mV, and the filter's IM3 at tt moved to -50.4 dBc.
+
+## Failure: wider fingers moved the null
+Drawing gm_main in two fingers a device and half (doc/notes/layout.md) with the same total
+widths took G''m at V_ctr 0.70 V from -0.18 to -3.27 mS/V^2 and the cell's IM3 from -81.6 to
+-72.2 dBc (gm_im3, tt), because the kit's NMOS current per um rises with finger width. Fix:
+widths scaled back to the same currents and M8 re-nulled at 5.3 um (-83.1 dBc at tt).
