@@ -57,7 +57,7 @@ class Cell:
 
 
 def finger_row(top, fingers, x0, y0, kind):
-    """One row of fingers, each its own island, bottoms at y0; returns the row's top edge.
+    """One row of fingers, each its own island, bottoms at y0.
 
     fingers: (w, l, gate, left, right) in um and nets. Source and drain buses go below the row,
     gate buses above it, each net on its own track, joined by Via1 to the finger's Metal1.
@@ -90,10 +90,8 @@ def finger_row(top, fingers, x0, y0, kind):
             top.rect(METAL1, xs - STRAP / 2, bus_y[n] - 0.15, xs + STRAP / 2, y0 + w - 0.02)
             top.via1(xs, bus_y[n], n)
         x += 2 * SD + l + ACT_SP
-    x1 = x - ACT_SP
     if kind == "p":
-        top.rect(PSD, x0 - 0.31, y0 - 0.31, x1 + 0.31, y0 + wmax + GATE_CNT_Y + 0.31)
-    return x1, y0 + wmax + GATE_CNT_Y + 0.45 + len(g_nets) * BUS_PITCH, min(bus_y.values())
+        top.rect(PSD, x0 - 0.31, y0 - 0.31, x - ACT_SP + 0.31, y0 + wmax + GATE_CNT_Y + 0.31)
 
 
 def tap_strip(top, x0, x1, y, net, kind):
@@ -184,13 +182,26 @@ def row_width(fs):
     return sum(2 * SD + f[1] for f in fs) + ACT_SP * (len(fs) - 1)
 
 
+def stack(top, rows, y, width, gaps, net, tap):
+    """Rows stacked up from y, each gap above the last, each row over a tap strip (p: substrate
+    under NMOS, n: NWell under PMOS), one more strip on top; returns the top."""
+    for fs, gap in zip(rows, gaps):
+        y += gap
+        y_row = y + 1.1 + n_sd(fs) * BUS_PITCH
+        tap_strip(top, 0.0, width, y + 0.35, net, tap)
+        finger_row(top, fs, (width - row_width(fs)) / 2, y_row, "n" if tap == "p" else "p")
+        y = y_row + row_top(fs) + 0.3
+    tap_strip(top, 0.0, width, y + 0.35, net, tap)
+    return y + 0.7
+
+
 def build(path):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = Cell("gm_main")
     nrows = half_rows()
     prows = load_rows()
     width = max(row_width(r) for r in nrows + prows)
-    # NMOS rows, each above a substrate tap strip; one extra gap evens the wings' row centres
+    # NMOS rows; one extra gap evens the wings' row centres
     # (left wing: rows 0 and 3, right wing: rows 1 and 2)
     centres = []
     y = 0.0
@@ -200,27 +211,10 @@ def build(path):
         y = y_row + row_top(fs) + 0.3
     delta = centres[1] + centres[2] - centres[0] - centres[3]
     gaps = [0.0, max(0.0, -delta), 0.0, max(0.0, delta)]
-    y = 0.0
-    for fs, gap in zip(nrows, gaps):
-        y += gap
-        x0 = (width - row_width(fs)) / 2
-        y_row = y + 1.1 + n_sd(fs) * BUS_PITCH
-        tap_strip(top, 0.0, width, y + 0.35, "vss", "p")
-        _, y_top, _ = finger_row(top, fs, x0, y_row, "n")
-        y = y_top + 0.3
-    tap_strip(top, 0.0, width, y + 0.35, "vss", "p")
-    y += 0.7
+    y = stack(top, nrows, 0.0, width, gaps, "vss", "p")
     # PMOS rows in one NWell, each above an NWell tap strip
     y_nw = y + 1.0
-    y = y_nw + 0.3
-    for fs in prows:
-        x0 = (width - row_width(fs)) / 2
-        y_row = y + 1.1 + n_sd(fs) * BUS_PITCH
-        tap_strip(top, 0.0, width, y + 0.35, "vdd", "n")
-        x1, y_top, _ = finger_row(top, fs, x0, y_row, "p")
-        y = y_top + 0.3
-    tap_strip(top, 0.0, width, y + 0.35, "vdd", "n")
-    y += 0.7
+    y = stack(top, prows, y_nw + 0.3, width, [0.0] * len(prows), "vdd", "n")
     top.rect(NWELL, -0.5, y_nw, width + 0.5, y + 0.3)
     # Metal2 buses out to a Metal3 trunk a net, left of the rows
     nets = sorted(top.buses, key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n))
