@@ -9,13 +9,15 @@
 xga bp bn ap an vctr vbp cmca vdd vss gm_main
 xgb an ap bp bn vctr vbp cmcb vdd vss gm_main
 
-* node capacitors, 41.4 um square: 2.57 pF, so with about 0.6 pF of gates, drains, negres and
+* node capacitors, 40.8 um square: 2.50 pF, so with about 0.7 pF of gates, drains, negres and
 * wire the node reaches gm / (2 pi 80 MHz) near V_ctr 0.58 V at tt; this places the slow and hot
-* crossing and the fast and cold one at about the same gm margin from the V_ctr ends
-xcap ap vss cap_cmim w=41.4u l=41.4u
-xcan an vss cap_cmim w=41.4u l=41.4u
-xcbp bp vss cap_cmim w=41.4u l=41.4u
-xcbn bn vss cap_cmim w=41.4u l=41.4u
+* crossing and the fast and cold one at about the same gm margin from the V_ctr ends. The
+* extracted gm_main adds about 0.1 pF a node side (41.4 um left the slow and hot crossing at
+* V_ctr 0.99 V, doc/notes/layout.md)
+xcap ap vss cap_cmim w=40.8u l=40.8u
+xcan an vss cap_cmim w=40.8u l=40.8u
+xcbp bp vss cap_cmim w=40.8u l=40.8u
+xcbn bn vss cap_cmim w=40.8u l=40.8u
 
 * common-mode loops, one per node
 xcma ap an vcm cmoa vbn vdd vss cmfb

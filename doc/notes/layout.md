@@ -45,6 +45,14 @@ first cut did, and cmfb_loop -2.4, -8.3 and +8.3 mV at tt, ss_cold and ff_hot (f
 -7.1 and +10.5). The cell draws about 0.1 mA more (replica at twice the current): a gm_main half
 carries 216 uA at vcm at tt (bias_dc), the replicas about the same together.
 
+### Failure: the extracted cell moved the slow and hot crossing to the V_ctr end
+The extracted gm_main puts about 40 fF on each output, 33 fF on each input and 16 fF between
+the inputs (mostly the adjacent inp and inn gate buses of each row), about 0.1 pF a node side.
+With the node capacitors at 41.4 um the ac bench's slow and hot crossing (ss_cold at 80 C)
+centred at V_ctr 0.918 V on the schematic and 0.991 V extracted, 9 mV from the end of the range
+(fast and cold: 0.447 V). Fix: node capacitors 40.8 um square (src/resonator.sp): extracted,
+0.923 V and 0.439 V, centre errors 0.044 and 0.015 MHz.
+
 ## Floorplan
 Rows run along x, stacked in y (bottom to top):
 

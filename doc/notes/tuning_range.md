@@ -68,3 +68,8 @@ tree of commit 3d84798):
 The fast and cold crossing is the closer to its end: 0.035 V above 0.40 V, about 6 % of Gm.
 The plan's bias temperature compensation was not built; the cell's loss of Gm with temperature
 is taken by the wider range.
+
+## Failure: the extracted gm_main's wiring
+With gm_main extracted in every instance the slow and hot crossing centred at V_ctr 0.991 V
+(0.918 V on the schematic); the node capacitors went from 41.4 to 40.8 um square, which puts
+the crossings at 0.923 and 0.439 V extracted (doc/notes/layout.md).
