@@ -96,4 +96,20 @@ LVS needs the schematic's sizes in plain arithmetic on parameters: a conditional
 parameters (defaults: the 1 um fingers).
 
 ## Extracted against schematic
-See the hand-back of this change for the runs; the figures at tt are in the table below.
+`signoff sim signoff/hacif.toml BENCH --corner tt` (extracted gm_main in every instance) and the
+same with `--schematic`, 2026-12-23, node capacitors 40.8 um; im3 with `--samples 0`. CPU is
+the user time of the whole signoff command (/usr/bin/time) on the shared 8-core machine, where
+the same run varied by up to 2 x with the load. The extracted runs include Magic's extraction
+(a few seconds), which is most of the difference on the short benches; on ac and im3 the
+extracted cell (58 devices against the schematic's 30 multi-finger instances) cost 5 to 20 %.
+
+| bench | figure | schematic | extracted | CPU s, schematic | CPU s, extracted |
+|---|---|---|---|---|---|
+| gm_dc | Gm at V_ctr 0.70 V | 1.820 mS | 1.820 mS | 1.7 | 2.3 |
+| gm_im3 | cell IM3, V_ctr 0.60 V | -83.05 dBc | -82.94 dBc | 11.3 | 20.2 |
+| ac | gain at 80 MHz | 1.77 dB | 1.49 dB | 168 | 198 |
+| ac | centring V_ctr, code, kQ | 0.557 V, 4, 0.978 | 0.576 V, 4, 0.947 | | |
+| im3 | IM3 at 50 mVpp a tone | -52.13 dBc | -51.67 dBc | 164 | 171 |
+
+The first cut (1 um fingers, schematic, same benches at tt): Gm 1.837 mS, G''m -0.18 mS/V^2,
+gm_im3 -81.58 dBc, ac gain 2.44 dB at V_ctr 0.577 V with code 4.
