@@ -27,7 +27,7 @@ meas ac g60 find g at=60meg
 meas ac g100 find g at=100meg
 meas ac gmax_band max g from=78meg to=82meg
 meas ac gmin_band min g from=78meg to=82meg
-let fc_err_mhz = abs(tune_fc - 80e6)/1e6
+let fc_err_mhz = tune_err/1e6
 let ripple_db = gmax_band - gmin_band
 let rej60_db = gain_db - g60
 let rej100_db = gain_db - g100

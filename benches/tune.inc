@@ -1,18 +1,24 @@
 * centring and Q-trim search, shared by the filter benches
 * The deck provides: source vctl (V_ctr at the pin's 10 kOhm), sources vqs0 vqs1 vqs2 (trim bits, 0 or 1),
 * an AC source of 1 V differential open-circuit, and the output nodes outp outn.
-* Leaves tune_v (V_ctr), tune_code, tune_fc (centre, Hz) and tune_n (AC runs) for the deck.
+* Leaves tune_v (V_ctr), tune_code, tune_fc (centre, Hz), tune_n (AC runs) and prints search_err_mhz,
+* the centre error of the last AC run from its two measured -3 dB edges (1000 MHz when an edge is
+* missing there, so that a search that ends without both edges fails its row).
 
 * state, made before any analysis so that it lives across the runs
 let tune_v = 0.70
 let tune_code = 3
 let tune_fc = 0
+let tune_err = 1e9
 let tune_n = 0
 let tune_pass = 0
 let tune_target = 20*log10(0.168*15/2)
 let tune_slope = 100e6
 let tune_k = 0
 let tune_done = 0
+let tune_ok = 0
+let tune_wide = 0
+let tune_ran_wide = 0
 let tune_va = 0
 let tune_fa = 0
 let tune_vnew = 0
@@ -23,6 +29,8 @@ let tune_d = 0
 let tune_b0 = 0
 let tune_b1 = 0
 let tune_b2 = 0
+* the 30 AC runs of the search: the first centring ends by its 12th, the trim takes 8
+let tune_cap = 12
 
 * centre, trim at the centred V_ctr, centre again
 while tune_pass < 3
@@ -52,47 +60,87 @@ while tune_pass < 3
     alter vqs0 dc = $&tune_b0
     alter vqs1 dc = $&tune_b1
     alter vqs2 dc = $&tune_b2
+    let tune_cap = 30
   else
     let tune_k = 0
     let tune_done = 0
+    let tune_wide = 0
     while tune_done = 0
       alter vctl dc = $&tune_v
-      ac lin 121 50meg 110meg
+      * after a run that missed an edge, the same V_ctr over 10 to 300 MHz, as fine near 80 MHz
+      let tune_ran_wide = tune_wide
+      if tune_wide = 0
+        ac lin 121 50meg 110meg
+      else
+        ac dec 400 10meg 300meg
+      end
       let tune_n = tune_n + 1
       let tune_g = db(v(outp)-v(outn))
       let tune_lev = tune_g*0 + vecmax(tune_g) - 3
-      let tune_fl = 50e6
-      let tune_fh = 110e6
+      * -1 marks an edge that the measure did not find
+      let tune_fl = -1
+      let tune_fh = -1
       meas ac tune_fl when tune_g=tune_lev rise=1
       meas ac tune_fh when tune_g=tune_lev fall=last
-      let tune_fc = (tune_fl + tune_fh)/2
-      if abs(tune_fc - 80e6) < 0.05e6
-        let tune_done = 1
-      else
-        if tune_k > 0
-          if abs(tune_v - tune_va) > 1e-4
-            let tune_slope = (tune_fc - tune_fa)/(tune_v - tune_va)
+      let tune_ok = 0
+      if tune_fl > 0 and tune_fh > 0
+        let tune_ok = 1
+      end
+      if tune_ok = 1
+        let tune_fc = (tune_fl + tune_fh)/2
+        let tune_err = abs(tune_fc - 80e6)
+        if tune_err < 0.05e6
+          let tune_done = 1
+        else
+          if tune_k > 0
+            if abs(tune_v - tune_va) > 1e-4
+              let tune_slope = (tune_fc - tune_fa)/(tune_v - tune_va)
+            end
+            if tune_slope < 20e6
+              let tune_slope = 100e6
+            end
           end
-          if tune_slope < 20e6
-            let tune_slope = 100e6
-          end
+          let tune_vnew = tune_v + (80e6 - tune_fc)/tune_slope
+          let tune_va = tune_v
+          let tune_fa = tune_fc
+          let tune_k = tune_k + 1
         end
-        let tune_vnew = tune_v + (80e6 - tune_fc)/tune_slope
+        let tune_wide = 0
+      else
+        let tune_err = 1e9
+        if tune_wide = 0
+          let tune_vnew = tune_v
+          let tune_wide = 1
+        else
+          * no edge pair even over 10 to 300 MHz: step 0.1 V towards the higher end of the
+          * sweep, and take no slope from this run
+          if tune_g[length(tune_g)-1] > tune_g[0]
+            let tune_vnew = tune_v + 0.1
+          else
+            let tune_vnew = tune_v - 0.1
+          end
+          let tune_k = 0
+        end
+      end
+      if tune_done = 0
         if tune_vnew < 0.40
           let tune_vnew = 0.40
         end
         if tune_vnew > 1.00
           let tune_vnew = 1.00
         end
+        * stop at the V_ctr end (after a wide run there if an edge is missing), or when the
+        * runs are spent, on the last run's V_ctr
         if abs(tune_vnew - tune_v) < 1e-5
+          if tune_ok = 1 or tune_ran_wide = 1
+            let tune_done = 1
+          end
+        end
+        if tune_n >= tune_cap
           let tune_done = 1
         end
-        let tune_va = tune_v
-        let tune_fa = tune_fc
-        let tune_v = tune_vnew
-        let tune_k = tune_k + 1
-        if tune_k > 9
-          let tune_done = 1
+        if tune_done = 0
+          let tune_v = tune_vnew
         end
       end
     end
@@ -100,4 +148,6 @@ while tune_pass < 3
   let tune_pass = tune_pass + 1
 end
 alter vctl dc = $&tune_v
+let search_err_mhz = tune_err/1e6
 echo "tune: V_ctr $&tune_v V, code $&tune_code, centre $&tune_fc Hz after $&tune_n AC runs"
+print search_err_mhz
