@@ -1,12 +1,8 @@
 * one check of the start-up body at time tchk: worst node common mode from vcm, and with the
 * check tone its gain over the 0.4 us before tchk against the reference gain; with
 * tmid, the output node's forced common mode 1 us before tchk, at the end of its forcing
-meas tran e_a1 find cma1 at=$&tchk
-meas tran e_b1 find cmb1 at=$&tchk
-meas tran e_a2 find cma2 at=$&tchk
-meas tran e_b2 find cmb2 at=$&tchk
-let cm_err_mv = max(cm_err_mv, 1e3*max(max(e_a1, e_b1), max(e_a2, e_b2)))
-if tone > 0
+.include cm.inc
+if tone > 0 and vforce = 0
   let tgain = tchk - 0.4e-6
   meas tran vo_pp pp vo from=$&tgain to=$&tchk
   meas tran vi_pp pp vi from=$&tgain to=$&tchk

@@ -16,9 +16,14 @@ xdut inp inn outp outn vctr ibias q0 q1 q2 vdd 0 hacif
 .include nodeset.inc
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.xcore.a1p) v(xdut.xcore.a1n) v(xdut.xcore.b1p) v(xdut.xcore.b1n) v(xdut.xcore.b2p) v(xdut.xcore.b2n) v(xdut.xcore.vcm)
 let decay_lo_db = 0
 let decay_hi_db = 0
+let cm_pre_lo_mv = 0
+let cm_pre_hi_mv = 0
+let cm_err_mv = 0
+* node common mode just before the kick: the filter must be in its working state, not latched
+let tchk = 19e-9
 .include tune.inc
 
 * V_ctr at 0.40 V with the code kept: early envelope 20-120 ns after the kick, late 0.6-0.7 us
@@ -28,6 +33,9 @@ let vabs = abs(v(outp) - v(outn))
 meas tran early_lo max vabs from=40n to=140n
 meas tran late_lo max vabs from=0.62u to=0.72u
 let decay_lo_db = 20*log10(late_lo/early_lo)
+let cm_err_mv = 0
+.include cm.inc
+let cm_pre_lo_mv = cm_err_mv
 
 * V_ctr at 1.00 V
 alter vctl dc = 1.00
@@ -36,6 +44,9 @@ let vabs = abs(v(outp) - v(outn))
 meas tran early_hi max vabs from=40n to=140n
 meas tran late_hi max vabs from=0.62u to=0.72u
 let decay_hi_db = 20*log10(late_hi/early_hi)
-print decay_lo_db decay_hi_db
+let cm_err_mv = 0
+.include cm.inc
+let cm_pre_hi_mv = cm_err_mv
+print decay_lo_db decay_hi_db cm_pre_lo_mv cm_pre_hi_mv
 .endc
 .end
