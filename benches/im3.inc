@@ -17,13 +17,18 @@ xdut inp inn outp outn vctr ibias q0 q1 q2 vdd 0 hacif
 .include nodeset.inc
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(sp) v(sn)
 .include tune.inc
+
+* small-signal gain at the tones (79, 80 and 81 MHz), for the record's tone gains
+ac lin 3 79meg 81meg
+wrdata im3_ac.txt v(outp)-v(outn)
 
 * two tones: 0.5 us settling and a 1 us window, 100 ps at most a step
 tran 100p 1.5u 0 100p
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(sp) v(sn)
 wrdata im3.txt v(outp)-v(outn)
+wrdata im3_in.txt v(sp)-v(sn)
 wrdata im3_cm.txt (v(outp)+v(outn))/2
 echo "im3 record written"
 .endc

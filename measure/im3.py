@@ -35,12 +35,71 @@ def read_record(path):
     return time, signal
 
 
+def read_response(path):
+    """Read an ngspice wrdata file of a complex AC vector: frequency, real part, imaginary part.
+
+    Returns the frequencies and the gain magnitudes.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise RecordError(f"{path} is empty")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise RecordError(f"{path}: a line is not three numbers ({error})") from error
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise RecordError(f"{path}: a line is not three numbers")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: the response holds a value that is not finite")
+    return data[:, 0], np.hypot(data[:, 1], data[:, 2])
+
+
+def response_db(frequencies, gains, frequency):
+    """The gain in dB at one frequency of an AC response, which must hold that frequency."""
+    near = np.abs(frequencies - frequency) <= 1e-6 * frequency
+    if not np.any(near):
+        raise RecordError(f"the AC response has no point at {frequency:g} Hz")
+    gain = gains[near][0]
+    if gain <= 0:
+        raise RecordError(f"the AC gain at {frequency:g} Hz is zero")
+    return 20 * math.log10(gain)
+
+
 def tone_amplitude(time, signal, frequency):
     """Amplitude of one tone, by projection on a Hann-windowed uniform resampling of the window."""
     count = len(time)
     window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
     phase = np.exp(-2j * math.pi * frequency * (time - time[0]))
     return 2 * abs(np.sum(signal * window * phase)) / np.sum(window)
+
+
+def tone_gain_db(output, source, frequency, start, stop):
+    """Gain in dB of one tone from the source record to the output record over start to stop.
+
+    Each record is a (time, signal) pair, resampled to 64 points a period of the tone and projected on the tone.
+    """
+    for record in (output, source):
+        if record[0][0] > start + 1e-15 or record[0][-1] < stop - 1e-15:
+            raise RecordError(f"a record does not span {start:g} to {stop:g} s")
+    count = int(round((stop - start) * 64 * frequency))
+    if count < 64:
+        raise RecordError(f"{start:g} to {stop:g} s is shorter than a period of {frequency:g} Hz")
+    grid = start + (stop - start) * np.arange(count) / count
+    amplitudes = [tone_amplitude(grid, np.interp(grid, *record), frequency) for record in (output, source)]
+    if amplitudes[1] <= 0:
+        raise RecordError(f"the source holds no tone at {frequency:g} Hz")
+    return 20 * math.log10(max(amplitudes[0] / amplitudes[1], 1e-12))
+
+
+def worst_gain_error(tone_db, ac_db):
+    """The largest |tone gain - small-signal gain| over the tones, in dB."""
+    if not tone_db or set(tone_db) != set(ac_db):
+        raise RecordError("the tone gains and the AC gains are not taken at the same frequencies")
+    return max(abs(tone_db[frequency] - ac_db[frequency]) for frequency in tone_db)
 
 
 def im3(time, signal, f1, f2, window, settle=0.0):
@@ -82,17 +141,33 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=1e-6)
     parser.add_argument("--settle", type=float, default=0.5e-6)
     parser.add_argument("--name", default="im3_dbc")
+    parser.add_argument("--gains", action="store_true",
+                        help="also compare each tone's gain, from im3_in.txt (the source) beside the record, "
+                             "with the small-signal gain in im3_ac.txt there")
     args = parser.parse_args(argv)
     path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "im3.txt")
     try:
         time, signal = read_record(path)
         value, amplitudes = im3(time, signal, args.f1, args.f2, args.window, args.settle)
+        if args.gains:
+            folder = os.path.dirname(path)
+            source = read_record(os.path.join(folder, "im3_in.txt"))
+            response = read_response(os.path.join(folder, "im3_ac.txt"))
+            stop = time[-1]
+            tone_db = {f: tone_gain_db((time, signal), source, f, stop - args.window, stop) for f in (args.f1, args.f2)}
+            ac_db = {f: response_db(*response, f) for f in (args.f1, args.f2)}
+            error_db = worst_gain_error(tone_db, ac_db)
     except RecordError as error:
         print(f"im3: {error}", file=sys.stderr)
         return 1
     tone = (amplitudes["f1"] + amplitudes["f2"]) / 2
     print(f"tone_mv = {tone * 1e3:.4f}")
     print(f"{args.name} = {value:.2f}")
+    if args.gains:
+        for f in (args.f1, args.f2):
+            print(f"tone{f / 1e6:.0f}_db = {tone_db[f]:.3f}")
+            print(f"ac{f / 1e6:.0f}_db = {ac_db[f]:.3f}")
+        print(f"tone_gain_err_db = {error_db:.3f}")
     return 0
 
 

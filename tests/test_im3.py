@@ -91,3 +91,88 @@ def test_command_prints_figure(tmp_path, capsys):
     assert extractor.main([str(path)]) == 0
     out = capsys.readouterr().out
     assert "im3_dbc = -80.00" in out
+
+
+def write_response(path, gains):
+    """An ngspice wrdata file of a complex AC vector with the given {frequency: complex gain}."""
+    np.savetxt(path, [[frequency, gain.real, gain.imag] for frequency, gain in gains.items()])
+    return path
+
+
+def test_tone_gain_known():
+    print("a tone at half the source's amplitude, phase shifted, reads -6.02 dB")
+    time = np.arange(0, 1.6e-6, 50e-12)
+    source = (time, 0.025 * np.cos(2 * math.pi * F1 * time) + 0.025 * np.cos(2 * math.pi * F2 * time))
+    output = (time, 0.0125 * np.cos(2 * math.pi * F1 * time + 1.0) + 0.05 * np.cos(2 * math.pi * F2 * time - 0.4))
+    assert abs(extractor.tone_gain_db(output, source, F1, 0.5e-6, 1.5e-6) - 20 * math.log10(0.5)) < 0.02
+    assert abs(extractor.tone_gain_db(output, source, F2, 0.5e-6, 1.5e-6) - 20 * math.log10(2)) < 0.02
+
+
+def test_tone_gain_outside_record_fails():
+    print("a window outside the record fails")
+    time = np.arange(0, 1.0e-6, 50e-12)
+    record = (time, np.cos(2 * math.pi * F1 * time))
+    with pytest.raises(extractor.RecordError):
+        extractor.tone_gain_db(record, record, F1, 0.6e-6, 1.6e-6)
+
+
+@pytest.mark.parametrize("tone_db", [{F1: 1.5, F2: 2.2}, {F1: 2.2, F2: 1.5}])
+def test_worst_gain_error(tone_db):
+    print(f"tone gains {tone_db} against 2.0 dB: the worse difference, 0.5 dB, is reported")
+    assert abs(extractor.worst_gain_error(tone_db, {F1: 2.0, F2: 2.0}) - 0.5) < 1e-9
+
+
+def test_worst_gain_error_needs_both():
+    print("tone gains and AC gains at different frequencies fail")
+    with pytest.raises(extractor.RecordError):
+        extractor.worst_gain_error({F1: 1.0}, {F2: 1.0})
+
+
+def test_response_read(tmp_path):
+    print("the AC gain at a tone from real and imaginary parts")
+    path = write_response(tmp_path / "ac.txt", {F1: 0.6 + 0.8j, 80e6: 1.0 + 0j, F2: -1.2 + 1.6j})
+    response = extractor.read_response(path)
+    assert abs(extractor.response_db(*response, F1) - 0.0) < 1e-9
+    assert abs(extractor.response_db(*response, F2) - 20 * math.log10(2)) < 1e-9
+    with pytest.raises(extractor.RecordError):
+        extractor.response_db(*response, 82e6)
+
+
+def test_garbled_response_fails(tmp_path):
+    print("a response line with two numbers fails")
+    path = tmp_path / "ac.txt"
+    path.write_text("79e6 0.5\n81e6 0.5 0.1\n")
+    with pytest.raises(extractor.RecordError):
+        extractor.read_response(path)
+
+
+def gain_case(folder, out_gain, ac_gains):
+    """Writes im3.txt, im3_in.txt and im3_ac.txt for tones scaled by out_gain through the filter."""
+    time, source = two_tone({F1: 0.025, F2: 0.025})
+    output = out_gain * source
+    write(folder / "im3.txt", time, output)
+    write(folder / "im3_in.txt", time, source)
+    write_response(folder / "im3_ac.txt", ac_gains)
+    return folder / "im3.txt"
+
+
+def test_command_tone_gain(tmp_path, capsys):
+    print("tones at gain 1.26 against AC gains 1.26 at 79 MHz and 1.0 at 81 MHz: 2.01 dB")
+    path = gain_case(tmp_path, 1.26, {F1: 1.26 + 0j, 80e6: 1.1 + 0j, F2: 0 + 1.0j})
+    assert extractor.main([str(path), "--gains"]) == 0
+    out = capsys.readouterr().out
+    assert f"tone_gain_err_db = {20 * math.log10(1.26):.3f}" in out
+
+
+def test_command_tone_gain_missing_source(tmp_path):
+    print("--gains without the source record fails")
+    path = gain_case(tmp_path, 1.0, {F1: 1 + 0j, F2: 1 + 0j})
+    (tmp_path / "im3_in.txt").unlink()
+    assert extractor.main([str(path), "--gains"]) == 1
+
+
+def test_command_tone_gain_missing_response(tmp_path):
+    print("--gains without the AC response fails")
+    path = gain_case(tmp_path, 1.0, {F1: 1 + 0j, F2: 1 + 0j})
+    (tmp_path / "im3_ac.txt").unlink()
+    assert extractor.main([str(path), "--gains"]) == 1
