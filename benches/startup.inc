@@ -30,8 +30,8 @@ let tchk = 0
 
 * V_ctr held at the deck's value: there the operating point found by stepping can be the
 * common-mode latch (a DC solution too), so the reference is not an AC run but the transient's
-* own gain before the first forcing (the 0.4 us before tmid - 1.3 us); otherwise the reference is
-* the small-signal gain at 80 MHz
+* own tone gain before the first forcing (measure/latch_gain.py, on the record written below);
+* otherwise the reference is the small-signal gain at 80 MHz
 if vforce > 0
   alter vctl dc = $&vforce
   echo "V_ctr held at $&vforce V"
@@ -43,21 +43,8 @@ end
 
 * power up at the found V_ctr and code; idle current and node common mode 1 us after each event
 tran $&tstep $&tstop 0 $&tstep uic
-let cma1 = abs((v(xdut.xcore.a1p) + v(xdut.xcore.a1n))/2 - v(xdut.xcore.vcm))
-let cmb1 = abs((v(xdut.xcore.b1p) + v(xdut.xcore.b1n))/2 - v(xdut.xcore.vcm))
-let cma2 = abs((v(outp) + v(outn))/2 - v(xdut.xcore.vcm))
-let cmb2 = abs((v(xdut.xcore.b2p) + v(xdut.xcore.b2n))/2 - v(xdut.xcore.vcm))
 let vo = v(outp) - v(outn)
 let vi = v(sp) - v(sn)
-if vforce > 0
-  let tref1 = tmid - 1.3e-6
-  let tref0 = tref1 - 0.4e-6
-  meas tran vo_ref pp vo from=$&tref0 to=$&tref1
-  meas tran vi_ref pp vi from=$&tref0 to=$&tref1
-  let gain_ac_db = 20*log10(vo_ref/vi_ref)
-  let gain_ref_db = gain_ac_db
-  print gain_ref_db
-end
 if tmid > 0
   let tchk = tmid
   .include check.inc
@@ -69,17 +56,18 @@ let idd_ma = -idd_avg*1e3
 meas tran ibias_pin_v find v(ibias) at=1.5u
 meas tran vctr_pin_v find v(vctr) at=1.5u
 print cm_err_mv idd_ma
-if tone > 0
-  print gain_err_db
-  if vforce > 0
-    let gain_tone_db = gain80_db
-    print gain_tone_db
-  else
-    print gain80_db
-  end
-end
 if tmid > 0
   print forced_mv
+end
+* with V_ctr held, the post script projects the record on the check tone
+if tone > 0
+  if vforce > 0
+    linearize v(outp) v(outn) v(sp) v(sn)
+    wrdata latch_out.txt v(outp)-v(outn)
+    wrdata latch_in.txt v(sp)-v(sn)
+  else
+    print gain_err_db gain80_db
+  end
 end
 .endc
 .end
