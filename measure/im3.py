@@ -12,8 +12,9 @@ class RecordError(ValueError):
     """The record cannot give a figure."""
 
 
-def read_record(path):
-    """Read an ngspice wrdata file: time in the first column, the signal in the second."""
+def read_table(path, width, exact=False):
+    """Read an ngspice wrdata file into an array of its first `width` columns (all of them, and
+    exactly `width`, where `exact`), failing on a missing, empty, short or non-finite file."""
     try:
         with open(path) as handle:
             rows = [line.split() for line in handle if line.strip()]
@@ -22,13 +23,19 @@ def read_record(path):
     if not rows:
         raise RecordError(f"{path} is empty")
     try:
-        data = np.array([[float(word) for word in row[:2]] for row in rows])
+        data = np.array([[float(word) for word in (row if exact else row[:width])] for row in rows])
     except (ValueError, IndexError) as error:
-        raise RecordError(f"{path}: a line is not two numbers ({error})") from error
-    if data.ndim != 2 or data.shape[1] != 2:
-        raise RecordError(f"{path}: a line is not two numbers")
+        raise RecordError(f"{path}: a line is not {width} numbers ({error})") from error
+    if data.ndim != 2 or data.shape[1] != width:
+        raise RecordError(f"{path}: a line is not {width} numbers")
     if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: the record holds a value that is not finite")
+        raise RecordError(f"{path}: the file holds a value that is not finite")
+    return data
+
+
+def read_record(path):
+    """Read an ngspice wrdata file: time in the first column, the signal in the second."""
+    data = read_table(path, 2)
     time, signal = data[:, 0], data[:, 1]
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"{path}: time does not rise on every line")
@@ -40,21 +47,7 @@ def read_response(path):
 
     Returns the frequencies and the gain magnitudes.
     """
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from error
-    if not rows:
-        raise RecordError(f"{path} is empty")
-    try:
-        data = np.array([[float(word) for word in row] for row in rows])
-    except ValueError as error:
-        raise RecordError(f"{path}: a line is not three numbers ({error})") from error
-    if data.ndim != 2 or data.shape[1] != 3:
-        raise RecordError(f"{path}: a line is not three numbers")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: the response holds a value that is not finite")
+    data = read_table(path, 3, exact=True)
     return data[:, 0], np.hypot(data[:, 1], data[:, 2])
 
 
