@@ -2,7 +2,7 @@ HACIF design review
 ===================
 
 The plan was reviewed before design by reading and arithmetic, and the plan was fixed. A
-second reading added the cases R10 to R12. Each row names the failing case, its severity, the
+second reading added the cases R10 to R12, and a reading of the landed benches R13 to R17. Each row names the failing case, its severity, the
 fix, and the bench, row or run that covers it. "Pending" rows are listed in ``signoff/pending``.
 
 .. list-table::
@@ -113,3 +113,56 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        ``latch_gain_vlo``, ``latch_release_vhi``, ``latch_gain_vhi`` on ``startup_latch_vlo``
        and ``startup_latch_vhi``; ``latch_gain_vlo`` is pending (its measure is too coarse 30 to
        40 dB below the passband, ``doc/notes/latch.md``).
+   * - R13
+     - The centring search preset both -3 dB edges to the ends of its sweep, so a missed edge
+       counted as one: with both missed the centre read exactly 80 MHz and the search stopped as
+       centred; with one missed the step came from a made-up edge (the first AC run at ff_hot,
+       V_ctr 0.70 V, has its upper edge above 110 MHz).
+     - major
+     - ``benches/tune.inc`` marks a missed edge and never uses it: the same V_ctr is swept again
+       over 10 to 300 MHz, and if an edge is still missing V_ctr steps 0.1 V towards the higher
+       end of that sweep, with no slope taken from the run; at most 30 AC runs. Every filter
+       bench prints ``search_err_mhz``, the centre error of the search's last AC run from its
+       two measured edges, 1000 MHz when one is missing; ``ac.fc_err_mhz`` is the same figure.
+     - Rows ``centre``, ``centre_slow_hot``, ``centre_fast_cold`` on ``ac``; project rows
+       ``search_BENCH`` (at most 0.4 MHz) on each of the other 13 filter benches, and
+       ``search_im3_mismatch`` over the eight samples; ``tests/test_tune.py`` runs the search on
+       a toy band-pass centred at 200 MHz, at 500 MHz and at 80.1 MHz, none of which V_ctr moves
+       (errors 120 and 1000 MHz, and 0.1 MHz after 30 AC runs).
+   * - R14
+     - No row showed that the IM3 benches' filter was alive and centred; at the eight mismatch
+       samples no other bench runs, and a latched or detuned sample gives less node swing and
+       so a better IM3.
+     - major
+     - The im3 benches write the source record and the small-signal response at 79 to 81 MHz
+       of the same run; ``measure/im3.py --gains`` projects the source and output records on
+       each tone and prints the worse difference from the small-signal gain,
+       ``tone_gain_err_db`` (cases in ``tests/test_im3.py``).
+     - Project rows ``im3_tone_gain`` and ``im3_tone_gain_mismatch`` (at most 1 dB), and
+       ``search_im3`` and ``search_im3_mismatch`` (at most 0.4 MHz), at every corner and sample.
+   * - R15
+     - The filter benches' operating points needed source stepping at tt and fell back to
+       ngspice's transient operating point at ff_hot (14 of the ac bench's 15 AC runs), and
+       every AC run of the search is linearised about that point.
+     - major
+     - ``benches/nodeset.inc`` guesses the nodes, vcm, vbp, vbn and the four CMFB control nets
+       from fits in the supply to the centred operating points of the three corners, and
+       ``itl1=500`` lets Newton converge from there (``doc/notes/operating_point.md``).
+     - Runs that back it are listed in ``doc/notes/operating_point.md``; signoff notes any
+       transient fallback left.
+   * - R16
+     - The kick rows did not show that the filter was in its working state before the kick:
+       a latched filter rings down as well.
+     - major
+     - ``benches/kick.sp`` prints the worst node common mode from vcm 1 ns before each kick
+       (``benches/cm.inc``, shared with the start-up checks).
+     - Project rows ``kick_alive_lo`` and ``kick_alive_hi`` (at most 60 mV).
+   * - R17
+     - ``latch_gain_vlo`` compared peak-to-peak values 30 to 40 dB below the passband, where the
+       slow differential settling after power-up and after each force sat in the measure.
+     - major
+     - ``measure/latch_gain.py`` projects the source and output records of the held-V_ctr
+       decks on the 80 MHz check tone, before the first forcing and before each check
+       (``doc/notes/latch.md``; cases in ``tests/test_latch_gain.py``).
+     - Project rows ``latch_gain_vlo`` and ``latch_gain_vhi`` on ``startup_latch_vlo`` and
+       ``startup_latch_vhi``.

@@ -44,9 +44,13 @@ in transistors.
 | stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.5 dBc (-38.0 at best) | ss_cold | missed |
 | stretch: noise at tt | at most 120 nV/rtHz | 97.9 nV/rtHz | tt | met |
 
-Of the project's own rows, one is open: the 80 MHz gain check after a forced latch with V_ctr
-held at 0.40 V (9.8 dB from the reference at ss_cold, against 1 dB), whose peak-to-peak measure
-is too coarse 30 to 40 dB below the passband (`doc/notes/latch.md`). At the crossings of process
+The 80 MHz gain check after a forced latch with V_ctr held at 0.40 V, open in that run (9.8 dB
+at ss_cold against 1 dB), now projects the record on the check tone: 0.69 dB at ss_cold, 0.06 dB
+at tt and 0.006 dB at ff_hot in single-bench runs after that CI run (`doc/notes/latch.md`). Every
+filter bench's search now ends on two measured -3 dB edges (rows `search_*`), the IM3 bench's
+tone gains are held to the small-signal gain (`im3_tone_gain`), and the kick bench's node
+common mode before each kick is judged (`kick_alive_lo`, `kick_alive_hi`); the table above is
+from before these rows. At the crossings of process
 and temperature, slow process at 1.08 V, 80 C and slow capacitors centres at V_ctr 0.89 V, and
 fast process at 1.32 V, 0 C and fast capacitors at 0.44 V (`doc/notes/tuning_range.md`).
 
@@ -123,6 +127,7 @@ each), beside the plan's budget a run.
 
 The whole run took 27.5 minutes of wall time and 198 CPU minutes, against the plan's 115 CPU
 minutes on schematics and no run over 6 minutes: tran at tt (6.3) is over, and im3, im3_big,
-tran, the forced-latch benches and cmfb are over their budgets a run. Operating points at tt
-still go to source stepping (`doc/notes/operating_point.md`), which costs each searching bench
-minutes there.
+tran, the forced-latch benches and cmfb are over their budgets a run. Operating points then went
+to source stepping at tt and to ngspice's transient fallback at ff_hot; a corner-following node
+guess with more Newton iterations now converges without either in the runs listed in
+`doc/notes/operating_point.md` (im3 at tt, single run: 174 to 148 CPU seconds).

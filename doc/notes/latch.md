@@ -28,7 +28,7 @@ The start-up benches take a 200 ps largest step (the IM3 benches keep 100 ps): t
 node common modes and the gain of one tone, and the forced-latch decks, 4.1 us long, took about
 9 CPU minutes each at 100 ps and 5 at 200 ps at tt; the tuned deck's gain moved by 0.05 dB.
 
-## Open: the gain check with V_ctr held at its ends
+## The gain check with V_ctr held at its ends (first cut, replaced below)
 Moving the check tone to the held V_ctr's own centre needed an AC sweep there, and at V_ctr
 1.00 V (tt) and 0.40 V (ss_cold, ff_hot) the operating point found by source stepping was the
 common-mode latch (response peaking below 15 MHz; CI run of 2026-12-23); a transient operating
@@ -39,3 +39,20 @@ gain before the forcing (1.1 to 1.5 us). At V_ctr 1.00 V that agrees within 0.87
 output, 30 to 40 dB below the passband, where the peak-to-peak measure also takes in the slow
 differential settling after power-up and after each force. A projection on the tone is still to
 be built; the common-mode rows at both ends are met.
+
+## Fix: the check tone's gain by projection on the tone
+With V_ctr held, the decks now write the source and output records (linearised at the 200 ps
+step), and `measure/latch_gain.py` projects each on 80 MHz (a Hann-windowed projection, the IM3
+extractor's `tone_amplitude`) over 1.1 to 1.5 us, before the first forcing, and over the 0.4 us
+before each check (2.4 to 2.8 us and 3.7 to 4.1 us); `gain_err_db` is the larger difference from
+the reference. The differential settling and the ring at the held V_ctr's own centre (far from
+80 MHz at 0.40 V) fall outside the projection. Row `latch_gain_vlo`, schematic,
+`signoff sim signoff/hacif.toml startup_latch_vlo --corner C`, 2026-12-23:
+
+| corner | reference gain | lower check gain | gain_err_db (at most 1 dB) | peak-to-peak, before |
+|---|---|---|---|---|
+| tt | -39.28 dB | -39.22 dB | 0.06 | 6.92 |
+| ss_cold | -49.49 dB | -48.80 dB | 0.69 | 9.84 |
+| ff_hot | -18.82 dB | -18.81 dB | 0.006 | 0.84 |
+
+VHI_PLACEHOLDER

@@ -26,3 +26,41 @@ of the working state is narrow and moves with the corner. Fix: `itl1=100 gminste
 failed Newton goes straight to source stepping, which ramps the sources from zero like a
 power-up; the sweep at tt took 57 s, at ff_hot and 0 C 88 s (283 s before). res_match gave the same
 resonances to 0.002 MHz.
+
+## Failure: the transient fallback at ff_hot
+After the change above, source stepping itself failed at ff_hot, and ngspice fell back to its
+transient operating point in 14 of the 15 AC runs of the ac bench's search (likewise at its
+0 C and 80 C runs), so the search was linearised about a point found by a transient from the
+supplies, and the ac bench at ff_hot took 203 CPU seconds (its three runs); at tt every AC run
+went to source stepping (61 CPU seconds). Cause: from the node guess alone the bias nets and the
+four CMFB control nets start at 0 V, and Newton did not converge within 100 iterations; at
+ff_hot the CMFB control nets sit at 0.88 to 0.94 V and vcm at 0.50 V, far from a fixed guess.
+A fresh `op` at ff_hot, code 0, converged directly at V_ctr 0.40 and 0.466 V and failed at
+0.42 to 0.45 V, so the basin is narrow. Fix: benches/nodeset.inc also guesses vcm, vbp, vbn
+and the CMFB control nets, each a fit in the supply through the centred operating points of
+ss_cold, tt and ff_hot (vcm 0.634, 0.575, 0.504 V; CMFB control 0.35, 0.59, 0.94 V), and
+`itl1=500` lets Newton run on from there; `gminsteps=0` stays, so a Newton failure still goes
+straight to source stepping. At ff_hot and V_ctr 0.437 V a fresh operating point then converged
+without stepping (at itl1=100 it still fell back). The guess follows the supply only: the
+crossings of process and temperature and the mismatch samples are off the fit by up to 0.09 V
+on the CMFB control nets, which Newton absorbed in the runs below.
+
+Runs (`signoff sim signoff/hacif.toml BENCH --corner C`, schematic), transient fallbacks and
+source steppings over the whole run:
+
+| bench, corner | before: fallbacks, steppings | after | CPU seconds before, after |
+|---|---|---|---|
+| ac, tt (and tt at 0 and 80 C) | 0, 45 | 0, 1 | 61, 27 |
+| ac, ss_cold (and at 0 and 80 C) | 0, 2 | 0, 0 | 19, 14 |
+| ac, ff_hot (and at 0 and 80 C) | 43, 46 | 0, 2 | 203, 22 |
+| im3, tt (single run) | not counted | 0, 0 | 174, 148 |
+| im3, tt, eight mismatch samples | not run | 0, 4 in all | 1485 for the nine runs |
+| kick, ss_cold | not run | 0, 0 | 98 after |
+| startup_latch_vlo, tt; ss_cold; ff_hot | not run | 0, 1; 0, 0; 0, 0 | 247; 210; 233 after |
+
+The "before" runs are the commit before this change (d82a8cc, the im3 run from a copy of it);
+the ac runs after it are before the change to the centring search, which adds a wider sweep
+where an edge is missing (ac at tt then 39 CPU seconds, at ff_hot 30, with the machine shared).
+The benches not listed here (trim, noise, tran, cmfb, the other start-up decks and im3_big, and
+kick at tt and ff_hot) were not rerun for this note: none is known to need the fallback, and
+none is known not to.
