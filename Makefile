@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest signoff pending gmid plots clean
+.PHONY: all sim test pytest signoff pending crossings gmid plots clean
 
 all: sim
 
@@ -32,6 +32,14 @@ signoff:
 pending:
 	@echo "== signoff/pending (rows and parts not met or not built yet)"
 	@cat signoff/pending
+
+# the blocks' shortest benches at the crossings of the specification's ranges, once and outside CI;
+# the table is written whatever the verdict, and the target then fails as the run did
+crossings:
+	@mkdir -p build; set -o pipefail; status=0; \
+	signoff run crossings/hacif_crossings.toml -j 2 | tee build/crossings.log || status=$$?; \
+	$(PYTHON) tools/crossings_table.py build/signoff/hacif_crossings doc/crossings.md || status=1; \
+	exit $$status
 
 # gm/ID tables of the kit's devices, into build/gmid
 gmid:

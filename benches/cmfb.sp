@@ -54,7 +54,9 @@ foreach vc 040 070 100
     let t = (tvv*ti - 1)/(tvv + ti + 2)
     let tm = mag(t)
     let tp = 180/pi*cph(t)
-    let ph = 0
+    * a loop whose gain never falls through 1 (latched node, dead amplifier) has no margin:
+    * ph starts at -180 deg, so a failed measure leaves 0
+    let ph = -180
     meas ac ugf when tm=1 fall=1
     meas ac ph find tp when tm=1 fall=1
     let pm_loop = 180 + ph

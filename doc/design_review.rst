@@ -2,7 +2,7 @@ HACIF design review
 ===================
 
 The plan was reviewed before design by reading and arithmetic, and the plan was fixed. A
-second reading added the cases R10 to R12. Each row names the failing case, its severity, the
+second reading added the cases R10 to R12, and a third, after the first corner runs, R18 to R20. Each row names the failing case, its severity, the
 fix, and the bench, row or run that covers it. "Pending" rows are listed in ``signoff/pending``.
 
 .. list-table::
@@ -113,3 +113,35 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        ``latch_gain_vlo``, ``latch_release_vhi``, ``latch_gain_vhi`` on ``startup_latch_vlo``
        and ``startup_latch_vhi``; ``latch_gain_vlo`` is pending (its measure is too coarse 30 to
        40 dB below the passband, ``doc/notes/latch.md``).
+   * - R18
+     - In ``benches/cmfb.sp`` a failed ``meas ph`` kept its preset 0, so a loop whose gain never
+       falls through 1 (a latched node, a dead amplifier) printed 180 degrees and could never be
+       the worst case. The loop at the a nodes at ff_hot with V_ctr 1.00 V has only 10.4 to
+       12.6 dB of DC gain against 31 dB at tt.
+     - major
+     - The phase starts at -180 degrees before the measure, so such a loop counts as 0 degrees.
+       The closed-loop step cross-check was not built: the bench is already over its CPU budget.
+     - Row ``cmfb_pm`` on ``cmfb`` at every corner; ``cmfb_loop`` at the crossings
+       (``doc/crossings.md``). ``cmfb_step`` is pending.
+   * - R19
+     - ``negres_dc`` set the node common mode to 0.6 + (vdd - 1.2)/6 (0.620 V at ff_hot) where the
+       bias block gives 0.504 V, so its conductance (-137.9 uS at code 0 at ff_hot against
+       -86.0 uS at the filter's common mode) and IM3 were not the filter's.
+     - major
+     - vcm comes from the bias block, as in ``gm_dc``. V_ctr is swept over 0.40 to 1.00 V in
+       0.1 V steps and the worst is kept, which holds every corner's centring value without a
+       search in the bench.
+     - Rows ``negres_im3`` (-64.8 dBc at worst, ss_cold) and ``negres_monotonic`` (4.27 uS at
+       worst) on ``negres_dc``; the crossings.
+   * - R20
+     - ``gm_im3`` drove the cell from ideal sources into 45 um capacitors and one CMFB at V_ctr
+       0.60 V, so ``cell_im3`` (-81.6 dBc at tt) was a figure on a lighter load, and no corner
+       had its own V_ctr.
+     - major
+     - The cell sits between two resonator nodes with their capacitors, CMFB, negres at the code,
+       the next cell's input and a driving gm_main; the bench finds its own V_ctr and code from
+       the resonator's loop gain and removes the driving cell's products
+       (``doc/notes/cell_im3.md``). -81.4, -75.7 and -76.9 dBc at tt, ss_cold and ff_hot.
+     - Rows ``cell_im3`` (tt, -78 dBc), ``cell_im3_corners`` and ``cell_im3_mismatch`` (-75 dBc);
+       the last is pending (three of eight samples miss, -65.5 dBc at worst). The closed
+       resonator (``cm_beat_resonator``) is pending.

@@ -91,3 +91,61 @@ def test_command_prints_figure(tmp_path, capsys):
     assert extractor.main([str(path)]) == 0
     out = capsys.readouterr().out
     assert "im3_dbc = -80.00" in out
+
+
+def stage_records(own_lower, own_upper, gain=complex(-0.05, 1.1), source_product=2e-3):
+    """A source record with its own products, and a stage output carrying them plus products of its own."""
+    time = np.arange(0, 1.6e-6, 50e-12)
+    lines = {F1: 0.03, F2: 0.03, 2 * F1 - F2: source_product, 2 * F2 - F1: source_product}
+    source = sum(a * np.cos(2 * math.pi * f * time + 0.3) for f, a in lines.items())
+    output = sum(abs(gain) * a * np.cos(2 * math.pi * f * time + 0.3 + np.angle(gain)) for f, a in lines.items())
+    output = output + own_lower * np.cos(2 * math.pi * (2 * F1 - F2) * time + 1.1)
+    output = output + own_upper * np.cos(2 * math.pi * (2 * F2 - F1) * time - 0.7)
+    transfer = {name: gain for name in ("f1", "f2", "lower", "upper")}
+    return (time, source), (time, output), transfer
+
+
+@pytest.mark.parametrize("own_lower, own_upper", [(1e-5, 3e-5), (3e-5, 1e-5)])
+def test_own_products_recovered(own_lower, own_upper):
+    print(f"stage products {own_lower:g} / {own_upper:g} under larger source products: the worse own one")
+    source, output, transfer = stage_records(own_lower, own_upper)
+    value = extractor.own_im3(output, source, transfer, F1, F2, 1e-6, 0.5e-6)
+    expected = 20 * math.log10(3e-5 / (0.03 * abs(transfer["f1"])))
+    assert abs(value - expected) < 0.2
+    total, _ = extractor.im3(*output, F1, F2, 1e-6, 0.5e-6)
+    assert total > value + 20
+
+
+def test_own_products_need_the_transfer_sign():
+    print("a transfer of the wrong sign doubles the source's products instead of removing them")
+    source, output, transfer = stage_records(0.0, 0.0)
+    right = extractor.own_im3(output, source, transfer, F1, F2, 1e-6, 0.5e-6)
+    wrong = extractor.own_im3(output, source, {k: -v for k, v in transfer.items()}, F1, F2, 1e-6, 0.5e-6)
+    assert right < -100
+    assert abs(wrong - 20 * math.log10(2 * 2e-3 / 0.03)) < 0.2
+
+
+def test_command_with_source(tmp_path, capsys):
+    print("the command prints the stage's own IM3, its output's and its source's")
+    source, output, transfer = stage_records(3e-5, 3e-5)
+    write(tmp_path / "im3.txt", *output)
+    write(tmp_path / "im3_in.txt", *source)
+    rows = [[f, transfer["f1"].real, transfer["f1"].imag] for f in (77e6, 79e6, 81e6, 83e6)]
+    np.savetxt(tmp_path / "transfer.txt", rows)
+    assert extractor.main([str(tmp_path / "im3.txt"), "--source", str(tmp_path / "im3_in.txt"),
+                           "--transfer", str(tmp_path / "transfer.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "im3_dbc_source = -23.52" in out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert abs(float(figures["im3_dbc"]) - 20 * math.log10(3e-5 / (0.03 * abs(transfer["f1"])))) < 0.1
+
+
+def test_transfer_missing_a_line_fails(tmp_path):
+    print("a transfer without the product's line fails, and so does --source alone")
+    source, output, transfer = stage_records(3e-5, 3e-5)
+    write(tmp_path / "im3.txt", *output)
+    write(tmp_path / "im3_in.txt", *source)
+    np.savetxt(tmp_path / "transfer.txt", [[f, 1.0, 0.0] for f in (79e6, 81e6, 83e6)])
+    assert extractor.main([str(tmp_path / "im3.txt"), "--source", str(tmp_path / "im3_in.txt"),
+                           "--transfer", str(tmp_path / "transfer.txt")]) == 1
+    assert extractor.main([str(tmp_path / "im3.txt"), "--source", str(tmp_path / "im3_in.txt")]) == 1

@@ -108,3 +108,21 @@ with temperature while this block's conductance falls with the cells' mobility. 
 0.039 to 0.047. negres_dc then gives -96.7, -126.5 and -167.4 uS at codes 0, 3 and 7 (tt,
 V_ctr 0.70 V), IM3 at most -64.0 dBc over the codes and corners (row negres_im3, at most
 -60 dBc), and the filter's trim lands on code 4 at tt, 2 at ss_cold and 6 at ff_hot.
+
+## Failure: the bench's common mode was not the filter's
+`negres_dc` held the node common mode at 0.6 + (vdd - 1.2)/6, which is 0.620 V at ff_hot where
+the bias block gives 0.504 V (0.575 V at tt, 0.634 V at ss_cold). At ff_hot and V_ctr 0.70 V the
+bench read -137.9 uS at code 0 and -65.5 dBc at worst; at the filter's common mode the block gives
+-86.0 uS and -66.7 dBc. Fix: the bench takes vcm from the bias block, as gm_dc does, and runs every
+code at V_ctr 0.40 to 1.00 V in 0.1 V steps, so that the worst over that range holds each
+corner's centring value (0.46 to 0.72 V in ac, 0.44 and 0.89 V at the temperature crossings)
+without a search in the bench. `signoff sim signoff/hacif.toml negres_dc --corner
+tt,ss_cold,ff_hot` (schematic):
+
+| corner | G code 0 / 3 / 7 at 0.70 V (uS) | worst IM3 over codes and V_ctr | smallest step |
+|---|---|---|---|
+| tt | -83.3 / -108.8 / -143.8 | -67.7 dBc | 5.62 uS |
+| ss_cold | -76.0 / -98.7 / -129.7 | -64.8 dBc (code 0, 0.60 V) | 4.27 uS |
+| ff_hot | -86.0 / -113.5 / -151.5 | -66.7 dBc | 6.91 uS |
+
+The figures in the sections above were taken at the old common mode.
