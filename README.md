@@ -44,11 +44,16 @@ in transistors.
 | stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.5 dBc (-38.0 at best) | ss_cold | missed |
 | stretch: noise at tt | at most 120 nV/rtHz | 97.9 nV/rtHz | tt | met |
 
-Of the project's own rows, one is open: the 80 MHz gain check after a forced latch with V_ctr
+Of the project's own rows, two are open: the 80 MHz gain check after a forced latch with V_ctr
 held at 0.40 V (9.8 dB from the reference at ss_cold, against 1 dB), whose peak-to-peak measure
-is too coarse 30 to 40 dB below the passband (`doc/notes/latch.md`). At the crossings of process
-and temperature, slow process at 1.08 V, 80 C and slow capacitors centres at V_ctr 0.89 V, and
-fast process at 1.32 V, 0 C and fast capacitors at 0.44 V (`doc/notes/tuning_range.md`).
+is too coarse 30 to 40 dB below the passband (`doc/notes/latch.md`), and the transconductor's own
+IM3 over the eight mismatch samples (-65.5 dBc at worst against -75 dBc, `doc/notes/cell_im3.md`;
+-81.4, -75.7 and -76.9 dBc at tt, ss_cold and ff_hot, from `signoff sim` runs after the CI run).
+At the crossings of process and temperature, slow process at 1.08 V, 80 C and slow capacitors
+centres at V_ctr 0.89 V, and fast process at 1.32 V, 0 C and fast capacitors at 0.44 V
+(`doc/notes/tuning_range.md`). Each block's shortest bench and the filter's AC bench were run
+once at the crossings of the supply with process and temperature and of the passives with the
+transistors, where every row was met (`doc/crossings.md`, written by `make crossings`).
 
 All figures are from the schematic (no layout is drawn yet), from the sign-off run
 `signoff run signoff/hacif.toml` in `.ci/run` on a clean clone of commit 3861244, 2026-12-23, whose own
@@ -70,6 +75,7 @@ on the pending list.
 |---|---|
 | `make sim` | runs the filter's AC bench at typical, prints its figures and plots `doc/plots/ac_tt.png` |
 | `make test` | what CI runs: the pytest cases, `signoff run` whole on every configuration in `signoff/`, then `signoff/pending` |
+| `make crossings` | runs `crossings/hacif_crossings.toml` (not in CI, about 10 CPU minutes) and writes `doc/crossings.md` |
 
 `.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`. Other targets:
 `make gmid` writes gm/ID tables of the kit's devices to `build/gmid/`, `make plots` renews the
@@ -107,7 +113,7 @@ each), beside the plan's budget a run.
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
 | gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.1 | 0.3 | 1.5 (gm_dc) |
-| gm_im3 | 1 | 0.3 | 0.3 | (within gm_dc's group) |
+| gm_im3 | 3 and 8 mismatch samples (measured after the CI run) | 1.0 | about 12 | (within gm_dc's group) |
 | ac | 3, and 2 at the temperature crossings | 0.6 | 5.3 | 1.5 |
 | trim | 3 | 0.9 | 4.2 | |
 | res_match | 3 | 0.2 | 0.6 | |
