@@ -121,7 +121,8 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - major
      - The phase starts at -180 degrees before the measure, so such a loop counts as 0 degrees.
        The closed-loop step cross-check was not built: the bench is already over its CPU budget.
-     - Row ``cmfb_pm`` on ``cmfb`` at every corner; ``cmfb_loop`` at the crossings
+     - Row ``cmfb_pm`` on ``cmfb`` (70.9 degrees at tt, 71.9 at ff_hot; 0 with the CMFB tail
+       off in a scratch copy); ``cmfb`` and ``cmfb_loop`` at the crossings
        (``doc/crossings.md``). ``cmfb_step`` is pending.
    * - R19
      - ``negres_dc`` set the node common mode to 0.6 + (vdd - 1.2)/6 (0.620 V at ff_hot) where the

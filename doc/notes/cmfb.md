@@ -106,3 +106,17 @@ The block draws 51 uA at tt, 47 uA at ss_cold and 55 uA at ff_hot (budget 80 uA)
 - After a large forced excursion the common mode overshoots by about 0.1 V once, because vcmo
   and Cz are driven to a rail while the node is held.
 - negres was not on the node in these runs, and the sf and fs crossings were not run.
+
+## Failure: a loop with no crossover read 180 degrees
+In `benches/cmfb.sp` the phase at the crossover started at 0 before its measure, and a failed
+`meas` keeps the old value, so a loop whose gain never falls through 1 (a latched node or a dead
+amplifier) printed a margin of 180 degrees and never became the worst case. Fix: the phase starts
+at -180 degrees, so such a loop counts as 0. With the CMFB tail's gate on vss in a scratch copy
+of the tree, every loop printed 0 and the row `cmfb_pm` failed at tt; on the design as built the
+worst margins are 70.9 degrees at tt and 71.9 at ff_hot (`signoff sim signoff/hacif.toml cmfb`).
+
+At ff_hot with V_ctr 1.00 V the a nodes' loops keep only 12.6 and 10.4 dB of DC gain (31 dB at
+tt, 20 dB at the b nodes); the cause was not isolated. Their margins are 90.8 and 94.2 degrees.
+At the four crossings (`doc/crossings.md`) the same loops keep at least 27.4 dB at V_ctr 1.00 V,
+fast process and 80 C at 1.08 V included, so the loss comes with the high supply; the worst
+margin there is 65.2 degrees (slow transistors with fast passives).

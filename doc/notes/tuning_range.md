@@ -68,3 +68,17 @@ tree of commit 3d84798):
 The fast and cold crossing is the closer to its end: 0.035 V above 0.40 V, about 6 % of Gm.
 The plan's bias temperature compensation was not built; the cell's loss of Gm with temperature
 is taken by the wider range.
+
+## Supply and passives crossings
+`make crossings` (`doc/crossings.md`) runs ac at the crossings of the supply with process and
+temperature and of the passives with the transistors. The search found:
+
+| condition | V_ctr found | code | kQ |
+|---|---|---|---|
+| ss, 1.32 V, 0 C, wcs | 0.649 V | 1 | 1.06 |
+| ff, 1.08 V, 80 C, bcs | 0.502 V | 7 | 1.00 |
+| ss, 1.2 V, 27 C, bcs | 0.588 V | 4 | 1.00 |
+| ff, 1.2 V, 27 C, wcs | 0.547 V | 3 | 1.05 |
+
+Fast process at low supply and 80 C takes the highest trim code, so the trim has no code to spare
+there.
