@@ -73,3 +73,17 @@ is taken by the wider range.
 With gm_main extracted in every instance the slow and hot crossing centred at V_ctr 0.991 V
 (0.918 V on the schematic); the node capacitors went from 41.4 to 40.8 um square, which puts
 the crossings at 0.923 and 0.439 V extracted (doc/notes/layout.md).
+
+## Supply and passives crossings
+`make crossings` (`doc/crossings.md`) runs ac at the crossings of the supply with process and
+temperature and of the passives with the transistors. The search found:
+
+| condition | V_ctr found | code | kQ |
+|---|---|---|---|
+| ss, 1.32 V, 0 C, wcs | 0.649 V | 1 | 1.06 |
+| ff, 1.08 V, 80 C, bcs | 0.502 V | 7 | 1.00 |
+| ss, 1.2 V, 27 C, bcs | 0.588 V | 4 | 1.00 |
+| ff, 1.2 V, 27 C, wcs | 0.547 V | 3 | 1.05 |
+
+Fast process at low supply and 80 C takes the highest trim code, so the trim has no code to spare
+there.
