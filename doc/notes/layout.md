@@ -111,5 +111,10 @@ extracted cell (58 devices against the schematic's 30 multi-finger instances) co
 | ac | centring V_ctr, code, kQ | 0.557 V, 4, 0.978 | 0.576 V, 4, 0.947 | | |
 | im3 | IM3 at 50 mVpp a tone | -52.13 dBc | -51.67 dBc | 164 | 171 |
 
+At the other corners, extracted (`--samples 0`): im3 -44.89 dBc at ss_cold and -47.38 dBc at
+ff_hot (first cut's CI run: -45.0 dBc at ss_cold, its worst); ac centres, trim reach, res_match,
+noise (104.7 nV/rtHz at tt), cmfb (70.5 deg at tt) and startup (2.98 mA at tt, with 41.4 um
+node capacitors) met their rows.
+
 The first cut (1 um fingers, schematic, same benches at tt): Gm 1.837 mS, G''m -0.18 mS/V^2,
 gm_im3 -81.58 dBc, ac gain 2.44 dB at V_ctr 0.577 V with code 4.
