@@ -24,8 +24,9 @@ save v(outp) v(outn) v(sp) v(sn)
 ac lin 3 79meg 81meg
 wrdata im3_ac.txt v(outp)-v(outn)
 
-* two tones: 0.5 us settling and a 1 us window, 100 ps at most a step
-tran 100p 1.5u 0 100p
+* two tones: 0.5 us settling and a 1 us window; 200 ps at most a step, within 0.2 dB of IM3 at
+* 50 ps at every corner (doc/notes/time_step.md)
+tran 200p 1.5u 0 200p
 linearize v(outp) v(outn) v(sp) v(sn)
 wrdata im3.txt v(outp)-v(outn)
 wrdata im3_in.txt v(sp)-v(sn)

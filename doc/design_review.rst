@@ -200,3 +200,11 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - Rows ``cell_im3`` (tt, -78 dBc), ``cell_im3_corners`` and ``cell_im3_mismatch`` (-75 dBc);
        the last is pending (three of eight samples miss, -65.5 dBc at worst). The closed
        resonator (``cm_beat_resonator``) is pending.
+   * - R21
+     - The plan's 100 ps cap on the two-tone step made the im3 bench, at three corners and eight
+       samples, the largest CPU item of CI, and the step had not been checked.
+     - minor
+     - The im3 and im3_big benches run at a 200 ps maximum step: against 50 ps their IM3 moved
+       0.05 to 0.18 dB at tt, ss_cold and ff_hot (``doc/notes/time_step.md``).
+     - Recorded runs in ``doc/notes/time_step.md``; rows ``im3``, ``im3_mismatch`` and
+       ``im3_100mv`` run at that step.
