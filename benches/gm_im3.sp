@@ -34,8 +34,8 @@ vt2n t1n cmn dc 0 sin(0 -15.75m 81meg)
 * node a: the driving cell (gA of a resonator) with the node's capacitors, CMFB, negres, wire
 * and a1's 0.5 pF dummy
 xga inp inn ap an vctr vbp cmoa vdd 0 gm_main
-xcap ap 0 cap_cmim w=41.4u l=41.4u
-xcan an 0 cap_cmim w=41.4u l=41.4u
+xcap ap 0 cap_cmim w=40.8u l=40.8u
+xcan an 0 cap_cmim w=40.8u l=40.8u
 xcma ap an vcm cmoa vbn vdd 0 cmfb
 xnra ap an q0 q1 q2 vctr vdd 0 negres
 xwap ap 0 cparasitic c=30f
@@ -45,8 +45,8 @@ xcdn 0 an 0 0 sg13_lv_nmos w=43u l=1u ng=20
 
 * the cell under test, gB with its inputs crossed, into node b
 xdut an ap bp bn vctr vbp cmob vdd 0 gm_main
-xcbp bp 0 cap_cmim w=41.4u l=41.4u
-xcbn bn 0 cap_cmim w=41.4u l=41.4u
+xcbp bp 0 cap_cmim w=40.8u l=40.8u
+xcbn bn 0 cap_cmim w=40.8u l=40.8u
 xcmb bp bn vcm cmob vbn vdd 0 cmfb
 xnrb bp bn q0 q1 q2 vctr vdd 0 negres
 xwbp bp 0 cparasitic c=30f

@@ -11,8 +11,8 @@ in the filter:
 
 | node | what drives it | its load |
 |---|---|---|
-| a (the cell's input) | a second gm_main (gA), two ideal tones at its inputs | 41.4 um node capacitors, CMFB, negres at the code, 30 fF of wire, the 0.5 pF dummy of a1 |
-| b (the cell's output) | the cell under test | 41.4 um node capacitors, CMFB, negres at the code, 30 fF of wire, the next gm_main's input |
+| a (the cell's input) | a second gm_main (gA), two ideal tones at its inputs | 40.8 um node capacitors (41.4 um in the runs below), CMFB, negres at the code, 30 fF of wire, the 0.5 pF dummy of a1 |
+| b (the cell's output) | the cell under test | 40.8 um node capacitors (41.4 um in the runs below), CMFB, negres at the code, 30 fF of wire, the next gm_main's input |
 
 The loop from the driving cell's input to node b is the resonator's loop gain L. The bench sets
 V_ctr where |L(80 MHz)| = 1, takes the code whose phase lead of L (about 1/Q in radians) is
@@ -55,3 +55,7 @@ two wings' G''m cancelling, and a sample's offset moves each wing along its curv
 own row over the same samples (`im3_mismatch`) is met at -46.2 dBc at worst, because four cells
 with independent draws do not all sit at their worst. No mend was tried; the row stays in
 `signoff/pending`.
+
+With gm_main extracted in every instance (node capacitors 40.8 um in the filter, 41.4 um in that
+bench run), `signoff sim signoff/hacif.toml gm_im3 --corner tt` gave -82.3 dBc at tt and -79.8
+to -68.2 dBc over the eight samples, three of them above -75 dBc.
