@@ -14,9 +14,15 @@ rsn sn inn 500
 * filter with each node's CMFB output and control apart: a1, b1, a2, b2
 xdut inp inn outp outn vctr ibias q0 q1 q2 cmo1 cmc1 cmo2 cmc2 cmo3 cmc3 cmo4 cmc4 vdd 0 hacif_core
 
-* operating-point guide: filter nodes near vcm, away from the gyrators' common-mode latch
-.nodeset v(xdut.a1p)=0.6 v(xdut.a1n)=0.6 v(xdut.b1p)=0.6 v(xdut.b1n)=0.6
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.b2p)=0.6 v(xdut.b2n)=0.6
+* operating-point guide: filter nodes at vcm, away from the gyrators' common-mode latch, bias and
+* CMFB control nets near their working values, with the supply fits of benches/nodeset.inc
+.param ns_d={vdd-1.2}
+.param ns_cm={0.575-0.54*ns_d}
+.param ns_cmc={0.591+2.475*ns_d+3.61*ns_d*ns_d}
+.nodeset v(xdut.a1p)={ns_cm} v(xdut.a1n)={ns_cm} v(xdut.b1p)={ns_cm} v(xdut.b1n)={ns_cm}
+.nodeset v(outp)={ns_cm} v(outn)={ns_cm} v(xdut.b2p)={ns_cm} v(xdut.b2n)={ns_cm}
+.nodeset v(xdut.vcm)={ns_cm} v(xdut.vbp)={vdd-0.610+0.41*ns_d} v(xdut.vbn)={0.419-0.46*ns_d}
+.nodeset v(cmc1)={ns_cmc} v(cmc2)={ns_cmc} v(cmc3)={ns_cmc} v(cmc4)={ns_cmc}
 
 * probes: series source from output to control, current injected on the control side
 vp1 cmo1 cmc1 dc 0 ac 0

@@ -55,4 +55,7 @@ the reference. The differential settling and the ring at the held V_ctr's own ce
 | ss_cold | -49.49 dB | -48.80 dB | 0.69 | 9.84 |
 | ff_hot | -18.82 dB | -18.81 dB | 0.006 | 0.84 |
 
-VHI_PLACEHOLDER
+The same projection serves `latch_gain_vhi` (V_ctr held at 1.00 V): 0.027 dB at tt (reference
+-31.69 dB; 0.87 dB with the peak-to-peak measure). At ss_cold the output tone is about 0.34 mV
+peak, a few times the solver's tolerance on nodes near 0.6 V, and the 0.69 dB there leaves 0.31 dB
+to the row; latch_gain_vhi was not rerun at ss_cold or ff_hot.

@@ -55,12 +55,14 @@ source steppings over the whole run:
 | ac, ff_hot (and at 0 and 80 C) | 43, 46 | 0, 2 | 203, 22 |
 | im3, tt (single run) | not counted | 0, 0 | 174, 148 |
 | im3, tt, eight mismatch samples | not run | 0, 4 in all | 1485 for the nine runs |
-| kick, ss_cold | not run | 0, 0 | 98 after |
+| kick, ss_cold; ff_hot | not run | 0, 0; 0, 0 | 98; 82 after |
+| im3, ss_cold; ff_hot (single runs) | not run | 0, 0; 0, 0 | 132; 117 after |
+| startup_latch, startup_latch_vhi, cmfb, tt | not run | 0, 1; 0, 1; see below | 159; 162; 113 after |
 | startup_latch_vlo, tt; ss_cold; ff_hot | not run | 0, 1; 0, 0; 0, 0 | 247; 210; 233 after |
 
 The "before" runs are the commit before this change (d82a8cc, the im3 run from a copy of it);
 the ac runs after it are before the change to the centring search, which adds a wider sweep
 where an edge is missing (ac at tt then 39 CPU seconds, at ff_hot 30, with the machine shared).
-The benches not listed here (trim, noise, tran, cmfb, the other start-up decks and im3_big, and
-kick at tt and ff_hot) were not rerun for this note: none is known to need the fallback, and
+The benches not listed here (trim, noise, tran, the other start-up decks and im3_big, and kick at
+tt, where the counts were not kept) were not rerun for this note: none is known to need the fallback, and
 none is known not to.
