@@ -57,7 +57,12 @@ source steppings over the whole run:
 | im3, tt, eight mismatch samples | not run | 0, 4 in all | 1485 for the nine runs |
 | kick, ss_cold; ff_hot | not run | 0, 0; 0, 0 | 98; 82 after |
 | im3, ss_cold; ff_hot (single runs) | not run | 0, 0; 0, 0 | 132; 117 after |
-| startup_latch, startup_latch_vhi, cmfb, tt | not run | 0, 1; 0, 1; see below | 159; 162; 113 after |
+| startup_latch, startup_latch_vhi, tt | not run | 0, 1; 0, 1 | 159; 162 after |
+| cmfb, tt | 8, 38 with its own fixed 0.6 V guess | 0, 0 | 113, 22 |
+
+The cmfb bench has its own guess (its filter is hacif_core, with the CMFB controls at the top as
+cmc1 to cmc4): with the node guess alone it fell back 8 times at tt; it now takes the same supply
+fits on its own nets, with the same pm_deg (70.9 deg).
 | startup_latch_vlo, tt; ss_cold; ff_hot | not run | 0, 1; 0, 0; 0, 0 | 247; 210; 233 after |
 
 The "before" runs are the commit before this change (d82a8cc, the im3 run from a copy of it);
