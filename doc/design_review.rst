@@ -3,7 +3,7 @@ HACIF design review
 
 The plan was reviewed before design by reading and arithmetic, and the plan was fixed. A
 second reading added the cases R10 to R12, a reading of the landed benches R13 to R17, and the
-first corner runs R18 to R20. Each row names the failing case, its severity, the
+first corner runs R18 to R20; R21 and R22 came with the time step and the layout. Each row names the failing case, its severity, the
 fix, and the bench, row or run that covers it. "Pending" rows are listed in ``signoff/pending``.
 
 .. list-table::
@@ -208,3 +208,15 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        0.05 to 0.18 dB at tt, ss_cold and ff_hot (``doc/notes/time_step.md``).
      - Recorded runs in ``doc/notes/time_step.md``; rows ``im3``, ``im3_mismatch`` and
        ``im3_100mv`` run at that step.
+   * - R22
+     - Drawn in few wide fingers (every drawn finger is a simulated device), gm_main kept its
+       total widths but not its currents: the kit's NMOS current per um rises with finger
+       width, and the cell gave 2.34 mS (row at most 2.1) and -72.2 dBc; a quarter-size replica
+       in narrower fingers left the common-mode ratio at 0.155 at both extreme corners.
+     - major
+     - Widths scaled back to the 1 um-finger currents and M8 re-nulled; the replica at half size
+       in fingers as wide as the main ones; node capacitors 40.8 um for the extracted wiring
+       (``doc/notes/layout.md``).
+     - ``signoff/gm_main.toml`` (DRC, LVS, extraction, ``gm_cell`` on the extracted cell, the
+       planted LVS fault); every row of ``signoff/hacif.toml`` with gm_main extracted in every
+       instance.

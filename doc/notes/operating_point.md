@@ -59,11 +59,11 @@ source steppings over the whole run:
 | im3, ss_cold; ff_hot (single runs) | not run | 0, 0; 0, 0 | 132; 117 after |
 | startup_latch, startup_latch_vhi, tt | not run | 0, 1; 0, 1 | 159; 162 after |
 | cmfb, tt | 8, 38 with its own fixed 0.6 V guess | 0, 0 | 113, 22 |
+| startup_latch_vlo, tt; ss_cold; ff_hot | not run | 0, 1; 0, 0; 0, 0 | 247; 210; 233 after |
 
 The cmfb bench has its own guess (its filter is hacif_core, with the CMFB controls at the top as
 cmc1 to cmc4): with the node guess alone it fell back 8 times at tt; it now takes the same supply
 fits on its own nets, with the same pm_deg (70.9 deg).
-| startup_latch_vlo, tt; ss_cold; ff_hot | not run | 0, 1; 0, 0; 0, 0 | 247; 210; 233 after |
 
 The "before" runs are the commit before this change (d82a8cc, the im3 run from a copy of it);
 the ac runs after it are before the change to the centring search, which adds a wider sweep
@@ -71,3 +71,16 @@ where an edge is missing (ac at tt then 39 CPU seconds, at ff_hot 30, with the m
 The benches not listed here (trim, noise, tran, the other start-up decks and im3_big, and kick at
 tt, where the counts were not kept) were not rerun for this note: none is known to need the fallback, and
 none is known not to.
+
+## Failure: the extracted gm_main at tt
+With gm_main extracted in every instance, the whole sign-off run (`signoff run
+signoff/hacif.toml` on commit 718038e, 2026-12-23, whose cmfb bench still had its fixed 0.6 V guess) fell back to the transient operating
+point in 14 of its 78 runs: twice in most filter benches at tt (ac, noise, tran, trim, startup
+and the latch decks), once in kick at tt and in two im3 samples, and twice in ac at ff_hot and
+0 C. A fresh `op` at the same V_ctr and code converged, and a guess refitted to the extracted
+cell's operating points did not help: Newton from the guess was still converging when it
+reached 500 iterations. Fix: `itl1=2000`. Single-bench runs on the extracted cell then gave no
+fallback and no stepping in ac at tt (33 CPU seconds against about 40), cmfb at tt and ff_hot
+(29 and 13 CPU seconds), trim and noise at tt and startup at ss_cold. ac at ff_hot and 0 C still
+falls back twice in its search (its guess follows the supply, and that run is 80 C off the
+ff_hot fit); it is the one run known to need the fallback.
