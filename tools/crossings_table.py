@@ -35,6 +35,15 @@ def changed_inputs(report):
     return changed
 
 
+def netlist_text(config):
+    """Which blocks the configuration simulates as their extracted layout, and which as schematics."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "Every figure is from the schematic."
+    return (f"{', '.join(drawn)} is simulated as the netlist extracted from its layout in every instance, "
+            "the other blocks as their schematics; the word after each row's status is signoff's own label for the run.")
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: crossings_table.py RUN_FOLDER OUTPUT", file=sys.stderr)
@@ -68,7 +77,7 @@ def main(argv):
         f"{CONFIG}`), on commit {commit}{dirty}, {stamp:%Y-%m-%d %H:%M} UTC. Do not edit by hand. "
         "The run's inputs equal the files of that tree.",
         "",
-        f"The run's verdict was SIGNOFF {report['verdict']}. Every figure is from the schematic. "
+        f"The run's verdict was SIGNOFF {report['verdict']}. {netlist_text(config)} "
         "Each bench runs once at each corner below, and its figures are in the run's folder "
         f"`{run}/spec/BENCH/CORNER`.",
         "",

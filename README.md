@@ -6,7 +6,9 @@ a fourth-order Gm-C filter: two identical gyrator-C resonators on cap_cmim, coup
 transconductance, with V_ctr tuning and a 3-bit Q trim. Every transconductor is one cell whose two
 pseudo-differential wings have G''m of opposite sign, so that their third-order terms cancel at
 the output; the cell's Gm and G''m against differential input are in
-[doc/plots/gm_gpp.png](doc/plots/gm_gpp.png).
+[doc/plots/gm_gpp.png](doc/plots/gm_gpp.png). The main transconductor gm_main is drawn, with both
+halves' wings interleaved common-centroid, and its extracted netlist stands in every gm_main
+instance of every filter bench.
 
 ```
           AC coupling                resonator 1                   resonator 2
@@ -21,47 +23,61 @@ the output; the cell's Gm and G''m against differential input are in
 ## Results
 
 Each row is taken after the bench's own V_ctr centring and Q-trim search, on the whole filter
-in transistors.
+in transistors, with gm_main extracted from its layout in all four instances and the other blocks
+(gm_in, gm_cpl, cmfb, negres, bias) as schematics.
 
-| row (specification) | limit | worst over tt, ss_cold, ff_hot | at | status |
-|---|---|---|---|---|
-| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 2.42 dB | tt | met |
-| the same at every corner | 0 to 6 dB | 1.39 dB (up to 2.42) | ss_cold | met |
-| centre error after the V_ctr search | at most 0.4 MHz | 0.022 MHz | ff_hot | met |
-| gain at 80 MHz | 0 to 6 dB | 1.42 dB (up to 2.44) | ss_cold | met |
-| ripple over 78 to 82 MHz | at most 1 dB | 0.71 dB | ss_cold | met |
-| rejection at 60 MHz | at least 24 dB | 32.5 dB | ss_cold | met |
-| rejection at 100 MHz | at least 24 dB | 28.3 dB | ss_cold | met |
-| IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -45.0 dBc | ss_cold | met |
-| IM3 over 8 fixed-seed mismatch samples | at most -40 dBc | -46.2 dBc | tt sample 1 | met |
-| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 116 nV/rtHz | ff_hot | met |
-| supply current, idle after power-up | at most 4.2 mA | 2.40 mA | tt | met |
-| node common mode 1 us after the supply ramp | at most 60 mV | 7.9 mV | ff_hot | met |
-| common-mode loop phase margin | at least 50 deg | 67.7 deg | ss_cold | met |
-| ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -27.1 dB | ss_cold | met |
-| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -88.7 dB | ss_cold | met |
-| model IM3 against transistors | at most 3 dB | not built | | pending |
-| stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.5 dBc (-38.0 at best) | ss_cold | missed |
-| stretch: noise at tt | at most 120 nV/rtHz | 97.9 nV/rtHz | tt | met |
+| row (specification) | limit | worst over tt, ss_cold, ff_hot | at | netlist | status |
+|---|---|---|---|---|---|
+| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 1.47 dB | tt | extracted gm_main | met |
+| the same at every corner | 0 to 6 dB | 1.47 dB (up to 1.93) | tt | extracted gm_main | met |
+| centre error after the V_ctr search | at most 0.4 MHz | 0.010 MHz | ss_cold | extracted gm_main | met |
+| gain at 80 MHz | 0 to 6 dB | 1.49 dB (up to 1.94) | tt | extracted gm_main | met |
+| ripple over 78 to 82 MHz | at most 1 dB | 0.72 dB | ss_cold | extracted gm_main | met |
+| rejection at 60 MHz | at least 24 dB | 32.7 dB | ff_hot | extracted gm_main | met |
+| rejection at 100 MHz | at least 24 dB | 28.5 dB | ff_hot | extracted gm_main | met |
+| IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -45.0 dBc | ss_cold | extracted gm_main | met |
+| IM3 over 8 fixed-seed mismatch samples | at most -40 dBc | -46.8 dBc | tt sample 3 | extracted gm_main | met |
+| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 115.9 nV/rtHz | ff_hot | extracted gm_main | met |
+| supply current, idle after power-up | at most 4.2 mA | 2.90 mA | tt | extracted gm_main | met |
+| node common mode 1 us after the supply ramp | at most 60 mV | 7.4 mV | ss_cold | extracted gm_main | met |
+| common-mode loop phase margin | at least 50 deg | 67.1 deg | ss_cold | extracted gm_main | met |
+| ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -29.4 dB | ss_cold | extracted gm_main | met |
+| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -76.9 dB | ss_cold | extracted gm_main | met |
+| model IM3 against transistors | at most 3 dB | not built | | model | pending |
+| stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.7 dBc (-39.9 at best) | ss_cold | extracted gm_main | missed |
+| stretch: noise at tt | at most 120 nV/rtHz | 104.7 nV/rtHz | tt | extracted gm_main | met |
 
-The 80 MHz gain check after a forced latch with V_ctr held at 0.40 V, open in that run (9.8 dB
-at ss_cold against 1 dB), now projects the record on the check tone: 0.69 dB at ss_cold, 0.06 dB
-at tt and 0.006 dB at ff_hot in single-bench runs after that CI run (`doc/notes/latch.md`). Every
-filter bench's search now ends on two measured -3 dB edges (rows `search_*`), the IM3 bench's
-tone gains are held to the small-signal gain (`im3_tone_gain`), and the kick bench's node
-common mode before each kick is judged (`kick_alive_lo`, `kick_alive_hi`); the table above is
-from before these rows. At the crossings of process
-and temperature, slow process at 1.08 V, 80 C and slow capacitors centres at V_ctr 0.89 V, and
-fast process at 1.32 V, 0 C and fast capacitors at 0.44 V (`doc/notes/tuning_range.md`).
+Of the project's own rows (`signoff/hacif.toml`), one is open: gm_main's own IM3 between two
+resonator nodes over the eight mismatch samples reaches -67.9 dBc at worst against the plan's
+-75 dBc (three samples miss it), while the same cell gives -82.4, -76.0 and -76.1 dBc at tt,
+ss_cold and ff_hot (`doc/notes/cell_im3.md`). The filter's own IM3 over the same samples is met.
+The others are met, among them the search error of every filter bench from two measured -3 dB
+edges (at most 0.010 MHz), the IM3 bench's tone gains against its small-signal gain (0.28 dB at
+worst, 0.24 dB over the samples), the node common mode before each kick (8.7 mV at worst) and the
+80 MHz gain after a forced latch with V_ctr held at 0.40 V (0.68 dB at ss_cold, limit 1 dB).
 
-All figures are from the schematic (no layout is drawn yet), from the sign-off run
-`signoff run signoff/hacif.toml` in `.ci/run` on a clean clone of commit 3861244, 2026-12-23, whose own
-table is `build/signoff/hacif/spec/table.md`. The rows of the project's own (the transconductor,
-the blocks alone, the resonators' match, kQ and the trim range, the late-start and forced-latch
-start-ups, the crossings of process and temperature) are in `signoff/hacif.toml`.
+All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
+clone of commit 6d80b01 with an empty HOME, 2026-12-23, whose own table is
+`build/signoff/hacif/spec/table.md`. signoff's table labels every row "on the schematic"; its
+notes and the netlists of that run show gm_main extracted in every instance (58 devices a cell)
+and list the other blocks as simulated from their SPICE. Each block's shortest bench and the
+filter's AC bench were also run once at the crossings of supply with process and temperature and
+of passives with transistors (`doc/crossings.md`, `make crossings`).
 
 Rows still open, and parts of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
+
+## Layout
+
+![gm_main layout](doc/plots/gm_main_layout.png)
+
+`layout/gm_main.py` draws gm_main (31.7 x 90.1 um) in six rows: the left wing's M1 and M3 and
+its M2 outermost, the right wing's M7 and M9 and its M8 inside them, and the PMOS loads on top.
+Every main device has its two halves' fingers in ABBA order about one centre line, with the
+V_ctr fingers and the feed-forward diode on that line, dummies at each row's end, and the
+replicas inside the dummies (`doc/notes/layout.md`). `signoff run signoff/gm_main.toml` gives
+DRC zero, an LVS match and the cell's capacitance extraction (SIGNOFF PASS in the run above);
+its planted fault, one M9 finger gated by the wrong input, is caught by LVS.
 
 ## Set-up
 
@@ -73,11 +89,12 @@ on the pending list.
 | command | what it does |
 |---|---|
 | `make sim` | runs the filter's AC bench at typical, prints its figures and plots `doc/plots/ac_tt.png` |
-| `make test` | what CI runs: the pytest cases, `signoff run` whole on every configuration in `signoff/`, then `signoff/pending` |
+| `make test` | what CI runs: the pytest cases, the layout, `signoff run` whole on every configuration in `signoff/`, then `signoff/pending` |
 
 `.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`. Other targets:
-`make gmid` writes gm/ID tables of the kit's devices to `build/gmid/`, `make plots` renews the
-datasheet plots.
+`make layout` writes `build/gds/gm_main.gds`, `make crossings` runs the crossings and writes
+`doc/crossings.md`, `make gmid` writes gm/ID tables of the kit's devices to `build/gmid/`, and
+`make plots` renews the datasheet plots.
 
 ## Pins
 
@@ -95,39 +112,41 @@ datasheet plots.
 | path | contents |
 |---|---|
 | `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, and the levels `resonator` and `hacif` |
+| `layout/` | `gm_main.py`, the gdstk script that draws gm_main |
 | `benches/` | plain ngspice decks, one a bench; `tune.inc` is the centring and trim search |
-| `measure/` | the two-tone IM3 extractor that the im3 benches call |
-| `signoff/` | `hacif.limits.toml` (the locked rows, an exact copy), `hacif.toml` (cells, benches, project rows, faults), `pending` |
+| `measure/` | the two-tone IM3 extractor that the im3 and gm_im3 benches call, and the check-tone gain of the held-V_ctr latch benches |
+| `signoff/` | `hacif.limits.toml` (the locked rows, an exact copy), `hacif.toml` (cells, benches, project rows, faults), `gm_main.toml` (the drawn cell), `pending` |
+| `crossings/` | the configuration of the crossings run, outside CI |
 | `tests/` | pytest cases, `cases/` (inputs written here), `faults/` (planted faults) |
-| `tools/` | gm/ID tables and plotting |
-| `doc/` | `design_review.rst`, design notes in `notes/`, plots |
+| `tools/` | gm/ID tables, plotting and the crossings table |
+| `doc/` | `design_review.rst`, `crossings.md`, design notes in `notes/`, plots |
 
 ## CPU budget
 
-Minutes of each bench's run at tt inside the CI run of 2026-12-23 (`.ci/run` on a clean clone
-of commit 3861244, eight runs at a time on 8 cores, one ngspice thread each, so about one CPU
-each), beside the plan's budget a run.
+Minutes of each bench's runs inside the CI run above (eight runs at a time on 8 cores, one
+ngspice thread each, so about one CPU each; each run's time from its deck to its last output),
+beside the plan's budget a run.
 
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
-| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.1 | 0.3 | 1.5 (gm_dc) |
-| gm_im3 | 1 | 0.3 | 0.3 | (within gm_dc's group) |
-| ac | 3, and 2 at the temperature crossings | 0.6 | 5.3 | 1.5 |
-| trim | 3 | 0.9 | 4.2 | |
+| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.1 | 0.6 | 1.5 (gm_dc) |
+| gm_im3 | 3 and 8 mismatch samples | 2.8 | 27.0 | (within gm_dc's group) |
+| ac | 3, and 2 at the temperature crossings | 0.5 | 1.5 | 1.5 |
+| trim | 3 | 0.5 | 0.9 | |
 | res_match | 3 | 0.2 | 0.6 | |
-| im3 | 3 and 8 mismatch samples | 4.7 | 57.7 | 4 |
-| im3_big | 3 | 4.8 | 14.3 | 4 |
-| noise | 3 | 0.7 | 2.5 | 1.5 |
-| tran | 3 | 6.3 | 19.8 | 4 |
-| startup | 3 | 2.8 | 7.9 | 3 |
-| startup_ibias_late, startup_vctr_late | 3 each | 3.3, 3.5 | 21.8 | 3 |
-| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 5.3 to 5.5 | 49.4 | 3 |
-| kick | 3 | 3.0 | 10.1 | 4 |
-| cmfb | 3 | 2.3 | 6.8 | 1.5 |
+| im3 | 3 and 8 mismatch samples | 1.9 | 21.3 | 4 |
+| im3_big | 3 | 2.2 | 5.6 | 4 |
+| noise | 3 | 0.5 | 0.7 | 1.5 |
+| tran | 3 | 4.9 | 14.0 | 4 |
+| startup | 3 | 1.8 | 4.9 | 3 |
+| startup_ibias_late, startup_vctr_late | 3 each | 2.2, 2.3 | 12.6 | 3 |
+| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 4.1 to 4.3 | 35.2 | 3 |
+| kick | 3 | 2.6 | 6.8 | 4 |
+| cmfb | 3 | 0.5 | 0.9 | 1.5 |
 
-The whole run took 27.5 minutes of wall time and 198 CPU minutes, against the plan's 115 CPU
-minutes on schematics and no run over 6 minutes: tran at tt (6.3) is over, and im3, im3_big,
-tran, the forced-latch benches and cmfb are over their budgets a run. Operating points then went
-to source stepping at tt and to ngspice's transient fallback at ff_hot; a corner-following node
-guess with more Newton iterations now converges without either in the runs listed in
-`doc/notes/operating_point.md` (im3 at tt, single run: 174 to 148 CPU seconds).
+The whole `.ci/run` took 18.9 minutes of wall time and 132.8 CPU minutes (user plus system),
+against a budget of 200 CPU minutes and 35 minutes of wall time with the extracted cell: no run
+is over 6 minutes, and tran, im3_big and the forced-latch benches are over their budgets a run.
+The two-tone benches run at a 200 ps step, checked against 50 ps (`doc/notes/time_step.md`), and
+operating points converge without ngspice's transient fallback in every run but ac at ff_hot and
+0 C (`doc/notes/operating_point.md`).

@@ -59,3 +59,6 @@ with independent draws do not all sit at their worst. No mend was tried; the row
 With gm_main extracted in every instance (node capacitors 40.8 um in the filter, 41.4 um in that
 bench run), `signoff sim signoff/hacif.toml gm_im3 --corner tt` gave -82.3 dBc at tt and -79.8
 to -68.2 dBc over the eight samples, three of them above -75 dBc.
+In the CI run of commit 6d80b01 (node capacitors 40.8 um in this bench too) the samples ranged
+from -80.6 to -67.9 dBc, and the corners gave -82.4, -76.0 and -76.1 dBc at tt, ss_cold and
+ff_hot.

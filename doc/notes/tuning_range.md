@@ -76,14 +76,18 @@ the crossings at 0.923 and 0.439 V extracted (doc/notes/layout.md).
 
 ## Supply and passives crossings
 `make crossings` (`doc/crossings.md`) runs ac at the crossings of the supply with process and
-temperature and of the passives with the transistors. The search found:
+temperature and of the passives with the transistors. The search found, with gm_main extracted
+in every instance (the run of commit 6d80b01):
 
 | condition | V_ctr found | code | kQ |
 |---|---|---|---|
-| ss, 1.32 V, 0 C, wcs | 0.649 V | 1 | 1.06 |
-| ff, 1.08 V, 80 C, bcs | 0.502 V | 7 | 1.00 |
-| ss, 1.2 V, 27 C, bcs | 0.588 V | 4 | 1.00 |
-| ff, 1.2 V, 27 C, wcs | 0.547 V | 3 | 1.05 |
+| ss, 1.32 V, 0 C, wcs | 0.626 V | 2 | 1.00 |
+| ff, 1.08 V, 80 C, bcs | 0.529 V | 7 | 0.97 |
+| ss, 1.2 V, 27 C, bcs | 0.572 V | 6 | 1.02 |
+| ff, 1.2 V, 27 C, wcs | 0.567 V | 3 | 1.04 |
+
+On the first-cut schematic (commit 1f30d2d) the same run gave 0.649, 0.502, 0.588 and 0.547 V
+with codes 1, 7, 4 and 3.
 
 Fast process at low supply and 80 C takes the highest trim code, so the trim has no code to spare
 there.
