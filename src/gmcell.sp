@@ -4,7 +4,9 @@
 * temperature crossings (doc/notes/gm_null.md, doc/notes/tuning_range.md). Widths scale with s;
 * each device is w at s = 1 in fingers of f (s w / f fingers, at least one), so the defaults
 * below are the 1 um fingers of gm_in and gm_cpl. The drawn gm_main passes its own widths and
-* fingers (src/gm_main.sp): the kit's current per um rises with finger width.
+* fingers (src/gm_main.sp): the kit's current per um rises with finger width. The size comments
+* and figures below are for these defaults, as run in the first cut's gm_main; gm_main's own
+* sizes and figures are in src/gm_main.sp and doc/notes/layout.md.
 
 * left wing: self-cascode, triode M1 under saturated M2, with M3 on V_ctr beside M1
 .subckt wing_l in out vctr vss s=1 w1=2u f1=1u w3=16u f3=1u w2=16u f2=1u
