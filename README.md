@@ -145,8 +145,8 @@ beside the plan's budget a run.
 | cmfb | 3 | 0.5 | 0.9 | 1.5 |
 
 The whole `.ci/run` took 18.9 minutes of wall time and 132.8 CPU minutes (user plus system) on
-commit 6d80b01, and 18.5 minutes and 130.6 CPU minutes on a clean clone of commit c28c507 (the
-final run, same figures in every row), against a budget of 200 CPU minutes and 35 minutes of wall time with the extracted cell: no run
+commit 6d80b01, 18.5 minutes and 130.6 CPU minutes on commit c28c507, and 17.5 minutes and 121.8 CPU minutes
+on a clean clone of commit cb9e980 (the final run, same figures in every row), against a budget of 200 CPU minutes and 35 minutes of wall time with the extracted cell: no run
 is over 6 minutes, and tran, im3_big and the forced-latch benches are over their budgets a run.
 The two-tone benches run at a 200 ps step, checked against 50 ps (`doc/notes/time_step.md`), and
 operating points converge without ngspice's transient fallback in every run but ac at ff_hot and
