@@ -9,10 +9,10 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: sim
 
-# filter AC response at typical: prints the figures and plots the response
-sim:
+# filter AC response at typical: prints the figures and plots the response to build/ac_tt.png
+sim: layout
 	signoff sim signoff/hacif.toml ac --corner tt
-	$(PYTHON) tools/plot_ac.py
+	$(PYTHON) tools/plot_ac.py build/signoff/hacif.sim.ac/spec/ac/tt/ac_response.txt build/ac_tt.png
 
 # what CI runs
 test: pytest signoff pending
