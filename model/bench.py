@@ -40,15 +40,16 @@ def filter_deck(header, cells):
     return f"{title}\n.include {header}\n.include {cells}\n{rest}\n"
 
 
-def block_results(folder, point, vdd, code, env, name, full):
-    text, parts = blocks.deck(point, vdd, code, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+def block_bench(folder, point, vdd, code, env, name, kind="dm", full=True):
+    """Run one block bench in its own folder; the folder and the elements it measured."""
+    text, parts = blocks.deck(point, vdd, code, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], kind,
                               with_dc=full, with_noise=full)
     sub = os.path.join(folder, name)
     os.makedirs(sub, exist_ok=True)
     log = blocks.run(text, sub, "blocks")
     if "blocks done" not in log:
         raise blocks.BlockError(f"the block bench {name} stopped before its end")
-    return blocks.results(sub, parts, with_dc=full, with_noise=full)
+    return sub, parts
 
 
 def figure(name, value):
@@ -73,18 +74,26 @@ def main():
 
     # blocks at the found point, then at each V_ctr of the sweep (admittances only)
     print(f"model: block benches at V_ctr {vctr:.4f} V, code {code}", flush=True)
-    frequency, found = block_results(folder, points["found"], vdd, code, env, "blocks_found", True)
-    network = model.filter_network(frequency, found)
+    sub, parts = block_bench(folder, points["found"], vdd, code, env, "blocks_found")
+    frequency, found = blocks.results(sub, parts)
+    sub, parts = block_bench(folder, points["found"], vdd, code, env, "blocks_common", "cm")
+    common_grid, common = blocks.cm_results(sub, parts)
+    sub, parts = block_bench(folder, points["found"], vdd, code, env, "blocks_tone", "tone")
+    fast = blocks.tone_results(sub, parts)
+    network = model.filter_network(frequency, found, common=(common_grid, common, fast))
     gain_db = 20 * np.log10(np.abs(network.response()))
     shape = model.shape(frequency, gain_db)
     value, shares = network.im3(TONE, *TONES, shares=True)
+    sidebands = network.sidebands
+    static = model.filter_network(frequency, found).im3(TONE, *TONES)
     sweep_im3 = [network.im3(amplitude, *TONES) for amplitude in AMPLITUDES]
     noise_frequency = np.linspace(blocks.AC_START, blocks.AC_STOP, blocks.NOISE_POINTS)
     noise = [network.input_noise(f, temperature) * 1e9 for f in noise_frequency]
     tuning = {"vctr": [], "fc_mhz": [], "gain80_db": []}
     for label in sorted(label for label in points if label != "found"):
         print(f"model: block benches at V_ctr {label} V", flush=True)
-        grid, entries = block_results(folder, points[label], vdd, code, env, f"blocks_{label}", False)
+        sub, parts = block_bench(folder, points[label], vdd, code, env, f"blocks_{label}", full=False)
+        grid, entries = blocks.results(sub, parts, with_dc=False, with_noise=False)
         response = 20 * np.log10(np.abs(model.filter_network(grid, entries, False, False).response()))
         try:
             centre = model.shape(grid, response)["fc_mhz"]
@@ -96,7 +105,7 @@ def main():
 
     # the transistors at the same point
     time, signal = im3_record.read_record(os.path.join(folder, "model_im3.txt"))
-    transistor_im3, _ = im3_record.im3(time, signal, *TONES, WINDOW, SETTLE)
+    transistor_im3, lines = im3_record.im3(time, signal, *TONES, WINDOW, SETTLE)
     ac_frequency, ac_gain = im3_record.read_response(os.path.join(folder, "model_ac.txt"))
     transistor_shape = model.shape(ac_frequency, 20 * np.log10(ac_gain))
 
@@ -106,7 +115,12 @@ def main():
     figure("code", code)
     figure("im3_dbc", value)
     figure("im3_tran_dbc", transistor_im3)
+    figure("im3_tran_lower_dbc", 20 * math.log10(lines["lower"] / lines["f1"]))
+    figure("im3_tran_upper_dbc", 20 * math.log10(lines["upper"] / lines["f2"]))
     figure("im3_err_db", abs(value - transistor_im3))
+    figure("im3_lower_dbc", sidebands[0])
+    figure("im3_upper_dbc", sidebands[1])
+    figure("im3_static_dbc", static)
     figure("im3_main_one_dbc", max(shares[name] for name in main_cells))
     figure("im3_main_sum_dbc", network.im3(TONE, *TONES, only=main_cells))
     figure("gain_db", shape["gain_db"])
@@ -122,6 +136,7 @@ def main():
     record = {
         "corner": env["SIGNOFF_CORNER"], "vctr": vctr, "code": code,
         "figures": {"im3_dbc": value, "im3_tran_dbc": transistor_im3, "im3_err_db": abs(value - transistor_im3),
+                    "im3_static_dbc": static,
                     "gain_db": shape["gain_db"], "noise_nv": network.input_noise(80e6, temperature) * 1e9,
                     "fc_mhz": shape["fc_mhz"], "rej60_db": shape["rej60_db"], "rej100_db": shape["rej100_db"],
                     "ripple_db": shape["ripple_db"]},

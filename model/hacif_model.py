@@ -28,6 +28,15 @@ input, the cell's third-order currents are (3/4) c3 X1^2 conj(X2) at 2 f1 - f2 a
 (3/4) c3 X2^2 conj(X1) at 2 f2 - f1; each is injected at the cell's own output node and all
 are summed as phasors through the network at that frequency.
 
+Common-mode beat: the square terms of each pseudo-differential cell leave a common-mode current
+q2 v^2 at its output, from the differential voltage at its input and at its output, at the tone
+spacing (2 MHz) and at twice each tone. A second set of node equations, for the common mode of
+every node and every CMFB control net, turns these currents into common-mode voltages Vc. A
+cell whose y21 (or y22) moves by k per volt of common mode at its input, output or control net
+then adds (k/2) (X1 conj(Vc(f2 - f1)) + Vc(2 f1) conj(X2)) at 2 f1 - f2, and the mirror image at
+2 f2 - f1, where X is the differential voltage at its input (or output). These products depend
+on the tone spacing, which is why the two sidebands differ.
+
 Noise: each block's differential output noise current (from .noise with its input held) is
 referred to the output through the network and summed in power with the source's own
 thermal noise, then divided by the gain to refer it to the source.
@@ -79,6 +88,7 @@ class Network:
         self.matrix[:, self.index[source], self.index[source]] += source_conductance
         self.cells = []
         self.noise = []
+        self.common = None
 
     def at(self, frequency):
         """Index of a frequency on the grid, which must hold it."""
@@ -109,10 +119,21 @@ class Network:
             self.matrix[:, a, b] -= sign_a * sign_b * y
             self.matrix[:, b, a] -= sign_a * sign_b * y
 
-    def nonlinear(self, name, node_in, sign_in, node_out, sign_out, curve):
-        """A cell's DC curve (differential input voltage, differential output current) for its products."""
+    def nonlinear(self, name, node_in, sign_in, node_out, sign_out, curve, beat=None):
+        """A cell's DC curve (differential input voltage, differential output current) for its products.
+
+        beat, where the common mode is modelled: dict(carriers={key: (node, sign)} of its
+        differential ports, squares=[(carrier, (voltage, common-mode output current), q2 at twice
+        the tones)],
+        mixes=[(carrier, k, common-mode node)], cm_out=the common-mode node of its output).
+        """
         self.cells.append(dict(name=name, node_in=node_in, sign_in=sign_in, node_out=node_out,
-                               sign_out=sign_out, curve=curve))
+                               sign_out=sign_out, curve=curve, beat=beat))
+
+    def common_mode(self, frequency, nodes):
+        """Start the common-mode equations on their own grid and nodes."""
+        self.common = CommonMode(frequency, nodes)
+        return self.common
 
     def noise_current(self, name, injection, frequency, density):
         """A noise current of power density `density` (A^2/Hz at `frequency`), injected as
@@ -146,15 +167,23 @@ class Network:
         k1, k2 = self.at(f1), self.at(f2)
         k_low, k_high = self.at(2 * f1 - f2), self.at(2 * f2 - f1)
         node1, node2 = self.transfer(k1) * amplitude, self.transfer(k2) * amplitude
-        low, high, own = {}, {}, {}
+        low, high = {}, {}
         cells = [cell for cell in self.cells if only is None or cell["name"] in only]
         if not cells:
             raise ModelError("no cell gives products")
-        for cell in cells:
+        inputs = {}
+        for cell in self.cells:
             x1 = cell["sign_in"] * node1[self.index[cell["node_in"]]]
             x2 = cell["sign_in"] * node2[self.index[cell["node_in"]]]
+            inputs[cell["name"]] = (x1, x2)
+        beat = self.beat(node1, node2, f1, f2) if self.common is not None else None
+        for cell in cells:
+            x1, x2 = inputs[cell["name"]]
             c = fit_cubic(*cell["curve"], abs(x1) + abs(x2))
             lower, upper = third_order(c[3], x1, x2)
+            if beat is not None and cell["beat"] is not None:
+                extra_low, extra_high = beat[cell["name"]]
+                lower, upper = lower + extra_low, upper + extra_high
             # a current into the cell's output port leaves the node
             low[cell["name"]] = {cell["node_out"]: -cell["sign_out"] * lower}
             high[cell["name"]] = {cell["node_out"]: -cell["sign_out"] * upper}
@@ -164,6 +193,7 @@ class Network:
             raise ModelError("a tone does not reach the output")
         sum_low = sum(self.solve(k_low, currents)[out] for currents in low.values())
         sum_high = sum(self.solve(k_high, currents)[out] for currents in high.values())
+        self.sidebands = tuple(20 * math.log10(max(abs(s) / tone, 1e-15)) for s, tone in ((sum_low, tone1), (sum_high, tone2)))
         worse = max(abs(sum_low) / tone1, abs(sum_high) / tone2)
         value = 20 * math.log10(max(worse, 1e-15))
         if not shares:
@@ -171,6 +201,46 @@ class Network:
         parts = {name: 20 * math.log10(max(abs(self.solve(k_low, currents)[out]) / tone1, 1e-15))
                  for name, currents in low.items()}
         return value, parts
+
+    def beat(self, node1, node2, f1, f2):
+        """Each cell's products from the common-mode beat, at 2 f1 - f2 and 2 f2 - f1.
+
+        node1, node2: the node voltages at the tones. Every cell's square terms drive the
+        common-mode equations together; each cell then mixes the common mode at its own nets
+        with the tones at its own ports.
+        """
+        common = self.common
+        spacing, twice1, twice2 = common.at(f2 - f1), common.at(2 * f1), common.at(2 * f2)
+        drive = {spacing: {}, twice1: {}, twice2: {}}
+        tones = {}
+        for cell in self.cells:
+            beat = cell["beat"]
+            if beat is None:
+                continue
+            tones[cell["name"]] = {key: (sign * node1[self.index[node]], sign * node2[self.index[node]])
+                                   for key, (node, sign) in beat["carriers"].items()}
+            for carrier, curve, fast in beat["squares"]:
+                x1, x2 = tones[cell["name"]][carrier]
+                q2 = fit_cubic(*curve, abs(x1) + abs(x2))[2]
+                node = beat["cm_out"]
+                # a common-mode current into the cell's output leaves the node; at twice the tones
+                # the square term is the one measured there
+                for position, value in ((spacing, q2 * x2 * np.conj(x1)), (twice1, fast * x1 * x1 / 2), (twice2, fast * x2 * x2 / 2)):
+                    drive[position][node] = drive[position].get(node, 0) - value
+        voltage = {position: common.solve(position, currents) for position, currents in drive.items()}
+        products = {}
+        for cell in self.cells:
+            beat = cell["beat"]
+            if beat is None:
+                continue
+            low = high = 0
+            for carrier, k, node in beat["mixes"]:
+                x1, x2 = tones[cell["name"]][carrier]
+                at = common.index[node]
+                low += k / 2 * (x1 * np.conj(voltage[spacing][at]) + voltage[twice1][at] * np.conj(x2))
+                high += k / 2 * (x2 * voltage[spacing][at] + voltage[twice2][at] * np.conj(x1))
+            products[cell["name"]] = (low, high)
+        return products
 
     def output_noise(self, frequency, temperature):
         """Output noise density (V/rtHz) at one frequency, and each source's share of its power."""
@@ -195,6 +265,48 @@ class Network:
         if gain <= 0:
             raise ModelError("the filter has no gain to refer its noise through")
         return density / gain
+
+
+class CommonMode:
+    """The common-mode node equations: node common modes (v = (vp + vn) / 2, i = (ip + in) / 2)
+    and single-ended control nets, one admittance matrix a frequency."""
+
+    def __init__(self, frequency, nodes):
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.nodes = list(nodes)
+        self.index = {name: position for position, name in enumerate(self.nodes)}
+        self.matrix = np.zeros((len(self.frequency), len(self.nodes), len(self.nodes)), dtype=complex)
+
+    def at(self, frequency):
+        position = int(np.argmin(np.abs(self.frequency - frequency)))
+        if abs(self.frequency[position] - frequency) > 1e-6 * frequency:
+            raise ModelError(f"the common-mode grid has no point at {frequency / 1e6:g} MHz")
+        return position
+
+    def ports(self, nodes, admittance):
+        """A block's admittance matrix (grid, port, port) over its ports on `nodes`."""
+        for row, first in enumerate(nodes):
+            for column, second in enumerate(nodes):
+                self.matrix[:, self.index[first], self.index[second]] += admittance[:, row, column]
+
+    def side(self, nodes, admittance):
+        """A kit device with a terminal on one side of one node (or of two): half its admittance counts."""
+        y = np.asarray(admittance) / 2
+        for node in nodes:
+            self.matrix[:, self.index[node], self.index[node]] += y
+        if len(nodes) == 2:
+            a, b = self.index[nodes[0]], self.index[nodes[1]]
+            self.matrix[:, a, b] -= y
+            self.matrix[:, b, a] -= y
+
+    def solve(self, position, currents):
+        vector = np.zeros(len(self.nodes), dtype=complex)
+        for node, value in currents.items():
+            vector[self.index[node]] += value
+        try:
+            return np.linalg.solve(self.matrix[position], vector)
+        except np.linalg.LinAlgError as error:
+            raise ModelError(f"the common-mode equations are singular at {self.frequency[position] / 1e6:g} MHz") from error
 
 
 def edges(frequency, gain_db, drop=3.0):
@@ -237,10 +349,32 @@ SOURCE_CONDUCTANCE = 1 / 1000
 LOAD_CAPACITANCE = 0.5e-12
 
 
-def filter_network(frequency, blocks, nonlinear=True, noisy=True):
-    """The filter's network from the block benches' results (model/blocks.py: results)."""
+def filter_network(frequency, blocks, nonlinear=True, noisy=True, common=None):
+    """The filter's network from the block benches' results (model/blocks.py: results), and
+    with common = (grid, cm_results, tone_results) its common-mode equations for the beat."""
     network = Network(frequency, FILTER_NODES, "s", "a2", SOURCE_CONDUCTANCE)
     network.one_port("a2", 2j * math.pi * network.frequency * LOAD_CAPACITANCE / 2)
+    if common is not None:
+        grid, measured, _ = common
+        controls = sorted({entry["element"].control for entry in blocks.values()
+                           if getattr(entry["element"], "control", None)})
+        cm = network.common_mode(grid, list(FILTER_NODES) + controls)
+        omega = 2 * math.pi * cm.frequency
+        # each side of the source is 500 Ohm to a balanced source; each side of a2 carries the load
+        cm.ports(["s"], np.full((len(grid), 1, 1), 2 * SOURCE_CONDUCTANCE, dtype=complex))
+        cm.ports(["a2"], (1j * omega * LOAD_CAPACITANCE)[:, None, None])
+        for key, entry in blocks.items():
+            element = entry["element"]
+            if key not in measured:
+                raise ModelError(f"the common-mode bench has no result for {key}")
+            if element.kind == "two_port":
+                cm.ports([element.node_in, element.node_out, element.control], measured[key]["cm_y"])
+            elif element.cell == "cmfb":
+                cm.ports([element.node_in, element.control], measured[key]["cm_y"])
+            elif element.kind == "one_port":
+                cm.ports([element.node_in], measured[key]["cm_y"])
+            else:
+                cm.side([side[0] for side in element.sides if side], measured[key]["cm_y"][:, 0, 0])
     for key, entry in blocks.items():
         element = entry["element"]
         if element.kind == "two_port":
@@ -252,7 +386,23 @@ def filter_network(frequency, blocks, nonlinear=True, noisy=True):
             terminals = [(side[0], 1 if side[1] == "p" else -1) for side in element.sides if side]
             network.side(terminals, entry["y"])
         if nonlinear and "curve" in entry:
-            network.nonlinear(key, element.node_in, element.sign_in, element.node_out, element.sign_out, entry["curve"])
+            beat = None
+            if common is not None:
+                mix = common[1][key]
+                at = network.common.at(80e6)
+                if element.kind == "two_port":
+                    carriers = {"i": (element.node_in, element.sign_in), "o": (element.node_out, element.sign_out)}
+                    fast = common[2][key]
+                    squares = [("i", entry["cm_curve"], fast["q2_2f"]), ("o", entry["cm_curve_out"], fast["q2_2f_out"])]
+                    nets = {"i": element.node_in, "o": element.node_out, "c": element.control}
+                    mixes = [(carrier, k[at], nets[shift]) for (carrier, shift), k in mix["k"].items()]
+                else:
+                    carriers = {"i": (element.node_in, element.sign_in)}
+                    squares = [("i", entry["cm_curve"], common[2][key]["q2_2f"])]
+                    mixes = [("i", mix["k"][at], element.node_in)]
+                beat = dict(carriers=carriers, squares=squares, mixes=mixes, cm_out=element.node_out)
+            network.nonlinear(key, element.node_in, element.sign_in, element.node_out, element.sign_out,
+                              entry["curve"], beat)
         if noisy and "noise" in entry:
             if element.kind == "side":
                 # a current through the device from its first terminal: half of it, signed by side, at each node
