@@ -34,17 +34,32 @@ ip3 0 cmc3 dc 0 ac 0
 vp4 cmo4 cmc4 dc 0 ac 0
 ip4 0 cmc4 dc 0 ac 0
 
+* common-mode current steps into one node pair at a time, 1 ns edge at 10 ns (amplitude set below)
+is1p 0 xdut.a1p dc 0 pulse(0 0 10n 1n 1n 1 2)
+is1n 0 xdut.a1n dc 0 pulse(0 0 10n 1n 1n 1 2)
+is2p 0 xdut.b1p dc 0 pulse(0 0 10n 1n 1n 1 2)
+is2n 0 xdut.b1n dc 0 pulse(0 0 10n 1n 1n 1 2)
+is3p 0 outp dc 0 pulse(0 0 10n 1n 1n 1 2)
+is3n 0 outn dc 0 pulse(0 0 10n 1n 1n 1 2)
+is4p 0 xdut.b2p dc 0 pulse(0 0 10n 1n 1n 1 2)
+is4n 0 xdut.b2n dc 0 pulse(0 0 10n 1n 1n 1 2)
+
 .control
 let pm_deg = 360
 let pm_loop = 0
 let vcv = 0
 let t0_db = 0
+let pm_v = 0
+let k_v = 0
+let os_pct = 0
+let cm_overshoot_pct = 0
 .include tune.inc
 
 * every node at V_ctr 0.40, 0.70 and 1.00 V, the code kept
 foreach vc 040 070 100
   let vcv = $vc/100
   alter vctl dc = $&vcv
+  let pm_v = 360
   foreach k 1 2 3 4
     alter vp$k acmag = 1
     alter ip$k acmag = 0
@@ -72,8 +87,35 @@ foreach vc 040 070 100
     if pm_loop < pm_deg
       let pm_deg = pm_loop
     end
+    if pm_loop < pm_v
+      let pm_v = pm_loop
+      let k_v = $k
+    end
+  end
+
+  * closed loop: 4 uA a side into the node of least margin. The CMFB output carries the loop's
+  * returned current, whose step response is T/(1+T); the node voltage itself follows
+  * Z/(1+T), which has no overshoot to compare (doc/notes/cmfb.md)
+  alter @is{$&k_v}p[pulse] = [ 0 4u 10n 1n 1n 1 2 ]
+  alter @is{$&k_v}n[pulse] = [ 0 4u 10n 1n 1n 1 2 ]
+  tran 0.5n 200n 0 0.5n
+  alter @is{$&k_v}p[pulse] = [ 0 0 10n 1n 1n 1 2 ]
+  alter @is{$&k_v}n[pulse] = [ 0 0 10n 1n 1n 1 2 ]
+  let cmo = v(cmo{$&k_v})
+  meas tran s_pre find cmo at=9n
+  meas tran s_fin avg cmo from=180n to=200n
+  meas tran s_max max cmo from=10n to=200n
+  * a loop that does not answer the step (under 1 mV at the CMFB output) counts as 1000 %
+  let os_pct = 1000
+  if s_fin - s_pre > 1e-3
+    let os_pct = 100*(s_max - s_fin)/(s_fin - s_pre)
+  end
+  echo "os_n{$&k_v}_v{$vc} = $&os_pct"
+  if os_pct > cm_overshoot_pct
+    let cm_overshoot_pct = os_pct
   end
 end
 print pm_deg
+print cm_overshoot_pct
 .endc
 .end

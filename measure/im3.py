@@ -109,7 +109,12 @@ def line_phasors(time, signal, f1, f2, window, settle=0.0):
     """
     if f2 <= f1 or f1 <= 0:
         raise RecordError("the tones must satisfy 0 < f1 < f2")
-    spacing = f2 - f1
+    return window_phasors(time, signal, line_frequencies(f1, f2), window, f2 - f1, settle)
+
+
+def window_phasors(time, signal, frequencies, window, spacing, settle=0.0):
+    """Complex amplitudes of the named lines over the last `window` seconds, which must hold a
+    whole number of periods of `spacing` (every line a multiple of it) and start at or after `settle`."""
     periods = window * spacing
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise RecordError(f"a {window:g} s window is not a whole number of {spacing:g} Hz periods")
@@ -117,13 +122,14 @@ def line_phasors(time, signal, f1, f2, window, settle=0.0):
     start = end - window
     if start < settle - 1e-15 or start < time[0] - 1e-15:
         raise RecordError(f"the record ends at {end:g} s, too short for {window:g} s after {settle:g} s")
+    top = max(frequencies.values())
     steps = np.diff(time[time >= start])
-    if len(steps) < 8 or steps.max() > 1 / (8 * (2 * f2 - f1)):
-        raise RecordError("the record is too coarse for the upper product")
-    count = int(round(window * 16 * (2 * f2 - f1)))
+    if len(steps) < 8 or steps.max() > 1 / (8 * top):
+        raise RecordError(f"the record is too coarse for {top:g} Hz")
+    count = int(round(window * 16 * top))
     grid = start + window * np.arange(count) / count
     uniform = np.interp(grid, time, signal)
-    return {name: tone_phasor(grid, uniform, frequency) for name, frequency in line_frequencies(f1, f2).items()}
+    return {name: tone_phasor(grid, uniform, frequency) for name, frequency in frequencies.items()}
 
 
 def line_frequencies(f1, f2):
