@@ -71,7 +71,10 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - major
      - Tian's method at the CMFB control net, amplifier output loaded as in the filter.
      - ``cmfb`` bench (``hacif_core`` keeps each CMFB output and control apart), every node at
-       V_ctr 0.40, 0.70 and 1.00 V. The closed-loop step cross-check is pending.
+       V_ctr 0.40, 0.70 and 1.00 V. Cross-check: row ``cmfb_step`` on the same bench, the
+       closed-loop overshoot after a common-mode current step at the node of least margin
+       (at most 18 %, the second-order figure at 50 degrees; 8.0 % at worst, ff_hot,
+       ``doc/notes/cmfb.md``).
    * - R8
      - The CPU budget left out runs, and two ring-downs broke the 6-minute cap.
      - minor
@@ -89,8 +92,11 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - The replica is two half-cells, one on each input, so it copies the square term, and its
        mirror runs at L 0.25 um so that it still cancels at 160 MHz (filter IM3 at tt went from
        -41.9 to -50.4 dBc, ``doc/notes/gm_null.md``).
-     - Rows ``im3`` and ``im3_mismatch`` on the assembled filter. The gm_im3 run on a closed
-       resonator is pending.
+     - Rows ``im3`` and ``im3_mismatch`` on the assembled filter. Rows ``cell_im3_closed`` and
+       ``cell_im3_closed_corners`` on ``gm_im3_closed`` (gm_main in a closed resonator with its
+       CMFB, negres and gm_in): the 2 MHz beat circulating through the loop costs 4.3 dB of
+       resonator IM3 at tt and 5.8 dB at ss_cold, and the cell referred from it misses -75 dBc
+       at ss_cold (-74.7 dBc, pending; ``doc/notes/cm_beat.md``).
    * - R11
      - The tuning range is budgeted only where temperature offsets process; slow silicon at
        80 C with slow capacitors cannot be centred.
@@ -174,10 +180,11 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        12.6 dB of DC gain against 31 dB at tt.
      - major
      - The phase starts at -180 degrees before the measure, so such a loop counts as 0 degrees.
-       The closed-loop step cross-check was not built: the bench is already over its CPU budget.
+       A closed-loop step on the same bench cross-checks the margin.
      - Row ``cmfb_pm`` on ``cmfb`` (70.9 degrees at tt, 71.9 at ff_hot; 0 with the CMFB tail
        off in a scratch copy); ``cmfb`` and ``cmfb_loop`` at the crossings
-       (``doc/crossings.md``). ``cmfb_step`` is pending.
+       (``doc/crossings.md``). Row ``cmfb_step`` (5.4, 6.1 and 8.0 % at tt, ss_cold and
+       ff_hot) and its planted fault ``tests/faults/cmfb_rz_long.patch``.
    * - R19
      - ``negres_dc`` set the node common mode to 0.6 + (vdd - 1.2)/6 (0.620 V at ff_hot) where the
        bias block gives 0.504 V, so its conductance (-137.9 uS at code 0 at ff_hot against
@@ -199,7 +206,8 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        (``doc/notes/cell_im3.md``). -81.4, -75.7 and -76.9 dBc at tt, ss_cold and ff_hot.
      - Rows ``cell_im3`` (tt, -78 dBc), ``cell_im3_corners`` and ``cell_im3_mismatch`` (-75 dBc);
        the last is pending (three of eight samples miss, -65.5 dBc at worst). The closed
-       resonator (``cm_beat_resonator``) is pending.
+       resonator: rows ``cell_im3_closed`` (tt, -79.4 dBc against -78) and
+       ``cell_im3_closed_corners`` (-75 dBc; ss_cold misses at -74.7, pending).
    * - R21
      - The plan's 100 ps cap on the two-tone step made the im3 bench, at three corners and eight
        samples, the largest CPU item of CI, and the step had not been checked.

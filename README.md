@@ -47,7 +47,7 @@ in transistors, with gm_main extracted from its layout in all four instances and
 | stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.7 dBc (-39.9 at best) | ss_cold | extracted gm_main | missed |
 | stretch: noise at tt | at most 120 nV/rtHz | 104.7 nV/rtHz | tt | extracted gm_main | met |
 
-Of the project's own rows (`signoff/hacif.toml`), one is open: gm_main's own IM3 between two
+Of the project's own rows (`signoff/hacif.toml`), one was open in the CI run: gm_main's own IM3 between two
 resonator nodes over the eight mismatch samples reaches -67.9 dBc at worst against the plan's
 -75 dBc (three samples miss it), while the same cell gives -82.4, -76.0 and -76.1 dBc at tt,
 ss_cold and ff_hot (`doc/notes/cell_im3.md`). The filter's own IM3 over the same samples is met.
@@ -56,7 +56,17 @@ edges (at most 0.010 MHz), the IM3 bench's tone gains against its small-signal g
 worst, 0.24 dB over the samples), the node common mode before each kick (8.7 mV at worst) and the
 80 MHz gain after a forced latch with V_ctr held at 0.40 V (0.68 dB at ss_cold, limit 1 dB).
 
-All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
+Two rows came after that run and were taken with `signoff sim` at tt, ss_cold and ff_hot on
+commit 0abd0e4 (gm_main extracted). `cmfb_step`, the common-mode overshoot after a current step
+at the node of least margin, is 8.0 % at worst (ff_hot) against 18 %, the second-order figure
+at the margin row's 50 degrees (`doc/notes/cmfb.md`). `cell_im3_closed` and
+`cell_im3_closed_corners` run gm_main in the filter's closed resonator with its CMFB, negres and
+input cell, and refer the resonator's IM3 to one cell: -79.44 dBc at tt (limit -78), -76.23 at
+ff_hot and -74.70 at ss_cold, which misses -75 dBc and is pending. The common-mode beat at 2 MHz,
+circulating through the loop, costs 4.3 and 5.8 dB of it at tt and ss_cold
+(`doc/notes/cm_beat.md`).
+
+The other figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
 clone of commit 6d80b01 with an empty HOME, 2026-12-23, whose own table is
 `build/signoff/hacif/spec/table.md`. signoff's table labels every row "on the schematic"; its
 notes and the netlists of that run show gm_main extracted in every instance (58 devices a cell)
@@ -125,7 +135,8 @@ on the pending list.
 
 Minutes of each bench's runs inside the CI run above (eight runs at a time on 8 cores, one
 ngspice thread each, so about one CPU each; each run's time from its deck to its last output),
-beside the plan's budget a run.
+beside the plan's budget a run. The cmfb bench's closed-loop step, added after that run, took it
+to 0.8 minutes at tt with `signoff sim` (one ngspice thread).
 
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
@@ -143,6 +154,7 @@ beside the plan's budget a run.
 | startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 4.1 to 4.3 | 35.2 | 3 |
 | kick | 3 | 2.6 | 6.8 | 4 |
 | cmfb | 3 | 0.5 | 0.9 | 1.5 |
+| gm_im3_closed | 3 | 1.1 (signoff sim, not yet in a CI run) | | |
 
 The whole `.ci/run` took 18.9 minutes of wall time and 132.8 CPU minutes (user plus system) on
 commit 6d80b01, 18.5 minutes and 130.6 CPU minutes on commit c28c507, and 17.5 minutes and 121.8 CPU minutes

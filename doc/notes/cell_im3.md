@@ -62,3 +62,9 @@ to -68.2 dBc over the eight samples, three of them above -75 dBc.
 In the CI run of commit 6d80b01 (node capacitors 40.8 um in this bench too) the samples ranged
 from -80.6 to -67.9 dBc, and the corners gave -82.4, -76.0 and -76.1 dBc at tt, ss_cold and
 ff_hot.
+
+## The closed resonator
+`gm_im3` closes the loop at DC alone. `benches/gm_im3_closed.sp` runs the cell in the filter's
+closed resonator 1, where the common-mode beat circulates: referred to one cell it gives -79.44,
+-74.70 and -76.23 dBc at tt, ss_cold and ff_hot, 3.1 and 1.3 dB worse than this bench at tt and
+ss_cold (`doc/notes/cm_beat.md`).

@@ -120,3 +120,43 @@ tt, 20 dB at the b nodes); the cause was not isolated. Their margins are 90.8 an
 At the four crossings (`doc/crossings.md`) the same loops keep at least 27.4 dB at V_ctr 1.00 V,
 fast process and 80 C at 1.08 V included, so the loss comes with the high supply; the worst
 margin there is 65.2 degrees (slow transistors with fast passives).
+
+## Closed-loop step (row cmfb_step)
+After the margins at each V_ctr, `benches/cmfb.sp` keeps the loops closed and steps 4 uA into
+each side of the node whose loop had the least margin at that V_ctr (bench current sources,
+1 ns edge at 10 ns), for 200 ns at a 0.5 ns maximum step. It prints the overshoot of that node's
+CMFB output vcmo above its final value (mean of 180 to 200 ns), in percent of its step, and the
+worst over V_ctr as `cm_overshoot_pct`. A loop whose vcmo moves less than 1 mV counts as 1000 %.
+
+The node voltage is not the figure: a current step reaches it through Z/(1+T) (Z the node's
+impedance), which rises to a peak and falls back to almost nothing (3.3 mV peak and 0.56 mV
+final at tt, V_ctr 0.40 V), so it has no overshoot to set against a margin. The current that the
+CMFB units return, gm_p times vcmo, follows T/(1+T), the closed loop's own step response.
+
+The limit follows from `cmfb_pm`'s 50 degrees through the second-order loop
+T = wn^2/(s(s + 2 zeta wn)): PM = atan(2 zeta/sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)) and overshoot
+exp(-pi zeta/sqrt(1 - zeta^2)). 50 degrees is zeta 0.478 and 18.1 %, so the row allows 18 %.
+
+`signoff sim signoff/hacif.toml cmfb --corner CORNER --samples 0` (gm_main extracted, commit
+0abd0e4 and its successor with the row):
+
+| corner | V_ctr | node | margin | overshoot | second-order figure at that margin |
+|---|---|---|---|---|---|
+| tt | 0.40 V | a1 | 70.5 deg | 5.40 % | 1.2 % |
+| tt | 0.70 V | a1 | 80.0 deg | 1.65 % | 0 % |
+| tt | 1.00 V | a1 | 82.9 deg | 1.57 % | 0 % |
+| ss_cold | 0.40 V | a1 | 67.1 deg | 6.14 % | 3.2 % |
+| ss_cold | 0.70 V | a1 | 72.2 deg | 0.57 % | 0.5 % |
+| ss_cold | 1.00 V | a1 | 73.1 deg | 0.43 % | 0.2 % |
+| ff_hot | 0.40 V | a2 | 72.0 deg | 8.03 % | 0.6 % |
+| ff_hot | 0.70 V | a2 | 81.4 deg | 5.68 % | 0 % |
+| ff_hot | 1.00 V | a2 | 83.7 deg | 4.64 % | 0 % |
+
+The worst is 8.0 % at ff_hot against 18 %. The loop's zero (Rz Cz, about 13 MHz) lies below its
+crossover, and such a zero adds overshoot that the second-order relation leaves out: above
+65 degrees the step overshoots up to 7 points more than the relation says (ff_hot). With the zero resistor 40 kOhm
+(`tests/faults/cmfb_rz_long.patch` applied by hand) the tt run gave 39.6, 44.0 and 45.2 degrees
+and 27.2, 20.8 and 18.9 % (second order: 29.4, 24.4 and 23.1 %): the step and the margin fail
+together. The 0.5 ns step gave 5.40 % at tt and V_ctr 0.40 V where 0.1 ns gave 5.34 % (a
+scratch copy of the run's deck). The three transients add about 20 s to the bench; the whole
+bench took 0.8 CPU minutes at tt (one ngspice thread).
