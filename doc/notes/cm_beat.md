@@ -68,3 +68,5 @@ ss_cold misses at -74.70 dBc and stands in `signoff/pending`. No mend was tried:
 are a CM loop with more gain at 2 MHz, or a cell and negres less sensitive to the CMFB current.
 
 A run takes about 1.1 to 1.5 CPU minutes (one ngspice thread), 1.5 us of transient included.
+At a 100 ps maximum step (the deck's `tran` line changed by hand) the referred figure moved
+0.08 dB at tt (-79.36 dBc) and 0.04 dB at ss_cold (-74.66 dBc), in 1.6 and 1.7 CPU minutes.
