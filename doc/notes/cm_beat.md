@@ -19,8 +19,9 @@ Two tones about vcm (ideal bench sources) drive gm_in's inputs.
 - `measure/resonator_im3.py` takes each node's IM3 (worse sideband), the resonator's Q from its
   -3 dB edges, and the in-phase sum S = 20log(2Q |h(f3)|), h the response against its peak at
   the product f3. Near resonance a current at either node reaches either node through
-  1/(2G(1 + j2Q delta)), and each cell's fundamental current is gm v = 2Q times the input
-  current, so two cells with the same IM3 in phase give the node that IM3 plus S. The bench
+  1/(2G(1 + j2Q delta)) (G a node's net loss), each cell's product current is its IM3 times
+  gm v (v the tone at its input, about equal at both nodes), and gm/(2G) is Q, so two cells with
+  the same IM3 in phase give the node that IM3 plus S. The bench
   prints the worst over nodes and sidebands of node IM3 less S (`im3_cell_dbc`, the cell IM3
   that the resonator's products stand for), and the beat at 2 and 160 MHz at each node.
 
@@ -49,14 +50,15 @@ run, at ss_cold through signoff sim), which holds the beat under 3 uV.
 Node b's IM3 is within 0.1 dB of node a's. Node b swings 33.0 to 33.9 mV per tone where node a
 has 30.8 to 31.0 mV.
 
-- With the beat held, the closed resonator gives the open bench's cell IM3 plus S or less
-  (-83.75 against -82.38 dBc at tt): the in-phase sum holds, and the open bench's figure
-  already carries one pass of the driving cell's beat into the cell.
+- With the beat held, the referred figure is the open bench's or better (-83.75 against
+  -82.38 dBc at tt, -80.52 against -76.0 at ss_cold, 0.3 dB worse at ff_hot): the in-phase sum
+  holds. The open bench keeps the driving cell's beat on the cell's input, which may be why
+  it reads worse than the clamped resonator.
 - The beat circulating through the loop costs 4.3 dB of resonator IM3 at tt and 5.8 dB at
   ss_cold, and nothing at ff_hot (0.4 dB better).
 - A clamp of 20 mS above 50 MHz alone at tt (the 158 to 162 MHz lines held to 10 uV, the 2 MHz
-  beat left) changed the resonator IM3 by 0.05 dB: the part that matters is the 2 MHz beat,
-  9 to 27 uV at the nodes with the CMFB working against it. How so small a beat reaches the
+  beat left) changed the resonator IM3 by 0.05 dB: the part that matters lies below 50 MHz,
+  the 2 MHz beat, 9 to 27 uV at the nodes with the CMFB working against it. How so small a beat reaches the
   differential signal (through the CMFB output that answers it, or negres following the node
   common mode) was not isolated.
 
