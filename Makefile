@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest layout signoff pending crossings gmid plots clean
+.PHONY: all sim test pytest layout signoff pending crossings gmid plots datasheet clean
 
 all: sim
 
@@ -55,6 +55,12 @@ plots: layout
 	$(PYTHON) tools/plot_gm.py
 	$(PYTHON) tools/plot_ac.py
 	$(PYTHON) tools/plot_layout.py
+
+# doc/datasheet.md and its plots from the finished run in build/signoff/hacif (outside make test);
+# COMMIT names the commit that run was made on
+COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) tools/datasheet.py --run build/signoff/hacif --commit $(COMMIT)
 
 clean:
 	rm -rf build

@@ -24,5 +24,10 @@ setplot previous
 let vn_nv = inoise_spectrum[1]*1e9
 let vout_nv = onoise_spectrum[1]*1e9
 print vn_nv vout_nv
+
+* density over 40 to 120 MHz, for the datasheet
+noise v(outp,outn) vsrc lin 161 40meg 120meg
+setplot previous
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -39,6 +39,12 @@ while code < 8
   .include kq.inc
   let kq_codes[code] = kq
   let gain_codes[code] = gain_db
+  * record code, kQ and gain for the datasheet
+  if code = 0
+    echo "$&code $&kq $&gain_db" > trim_codes.txt
+  else
+    echo "$&code $&kq $&gain_db" >> trim_codes.txt
+  end
   let code = code + 1
 end
 let kq_code0 = kq_codes[0]

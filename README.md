@@ -93,8 +93,9 @@ on the pending list.
 
 `.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`. Other targets:
 `make layout` writes `build/gds/gm_main.gds`, `make crossings` runs the crossings and writes
-`doc/crossings.md`, `make gmid` writes gm/ID tables of the kit's devices to `build/gmid/`, and
-`make plots` renews the datasheet plots.
+`doc/crossings.md`, `make gmid` writes gm/ID tables of the kit's devices to `build/gmid/`,
+`make plots` renews the design plots, and `make datasheet` writes `doc/datasheet.md` and its plots from
+the finished run in `build/signoff/hacif` (`tools/datasheet.py`; `COMMIT=` names the run's commit).
 
 ## Pins
 
@@ -118,7 +119,7 @@ on the pending list.
 | `signoff/` | `hacif.limits.toml` (the locked rows, an exact copy), `hacif.toml` (cells, benches, project rows, faults), `gm_main.toml` (the drawn cell), `pending` |
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `tests/` | pytest cases, `cases/` (inputs written here), `faults/` (planted faults) |
-| `tools/` | gm/ID tables, plotting and the crossings table |
+| `tools/` | gm/ID tables, plotting, the crossings table and the datasheet (`datasheet.py`) |
 | `doc/` | `design_review.rst`, `crossings.md`, design notes in `notes/`, plots |
 
 ## CPU budget
