@@ -49,9 +49,10 @@ crossings: layout
 gmid:
 	$(PYTHON) tools/gmid.py
 
-# datasheet plots from fresh typical runs
+# the README's plots from fresh typical runs (the datasheet's own come with make datasheet)
 plots: layout
 	signoff sim signoff/hacif.toml gm_dc --corner tt
+	signoff sim signoff/hacif.toml ac --corner tt
 	$(PYTHON) tools/plot_gm.py
 	$(PYTHON) tools/plot_ac.py
 	$(PYTHON) tools/plot_layout.py

@@ -63,8 +63,12 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        the null, and negres was missing from the model.
      - major
      - Fit over the node's two-tone peak range, for every cell type and negres; each product
-       injected at its own node.
-     - Pending with the model.
+       injected at its own node. The model also carries the common-mode beat, which the
+       transistors showed to be of the same size as the cubic terms (``doc/notes/model.md``).
+     - ``tests/test_model.py`` (a fifth-order cell within 1 dB of its closed form and a wide
+       fit 20 dB off, four equal cells at +12.0 dB, negres on a tank against its closed form);
+       row ``model_im3`` on the ``model`` bench; row ``model_im3_own`` with the planted fault
+       ``tests/faults/gm_in_scale_digit_dropped.patch``.
    * - R7
      - Breaking the CM loop with an L/C at the amplifier output removes its second pole and
        reads 86 degrees where the loop has about 38.

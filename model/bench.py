@@ -95,10 +95,12 @@ def main():
         sub, parts = block_bench(folder, points[label], vdd, code, env, f"blocks_{label}", full=False)
         grid, entries = blocks.results(sub, parts, with_dc=False, with_noise=False)
         response = 20 * np.log10(np.abs(model.filter_network(grid, entries, False, False).response()))
+        # a V_ctr whose band leaves the grid has no centre, and no point on the curve
         try:
             centre = model.shape(grid, response)["fc_mhz"]
         except model.ModelError:
-            centre = None
+            print(f"model: no centre within 40 to 120 MHz at V_ctr {label} V")
+            continue
         tuning["vctr"].append(float(label))
         tuning["fc_mhz"].append(centre)
         tuning["gain80_db"].append(float(response[int(np.argmin(np.abs(grid - 80e6)))]))

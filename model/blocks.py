@@ -20,8 +20,9 @@ NOISELESS = ("cap_cmim", "cparasitic")
 # AC grid: 40 to 120 MHz in 0.25 MHz steps holds 60, 77, 79, 80, 81, 83 and 100 MHz exactly
 AC_POINTS, AC_START, AC_STOP = 321, 40e6, 120e6
 NOISE_POINTS = 33
-# differential DC sweep for the cubic fits: wide enough for 100 mV tones at the nodes and more
-SWEEP_MAX, SWEEP_STEP = 0.6, 2e-3
+# differential DC sweep for the cubic fits: wide enough for 100 mV tones at the nodes, and for
+# a filter whose nodes swing several times as far
+SWEEP_MAX, SWEEP_STEP = 1.0, 2e-3
 
 
 class BlockError(RuntimeError):

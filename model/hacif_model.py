@@ -71,7 +71,36 @@ def third_order(c3, x1, x2):
     return 0.75 * c3 * x1 * x1 * np.conj(x2), 0.75 * c3 * x2 * x2 * np.conj(x1)
 
 
-class Network:
+class Equations:
+    """Node equations on a frequency grid: one admittance matrix a frequency, solved for node voltages."""
+
+    what = "node equations"
+
+    def __init__(self, frequency, nodes):
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.nodes = list(nodes)
+        self.index = {name: position for position, name in enumerate(self.nodes)}
+        self.matrix = np.zeros((len(self.frequency), len(self.nodes), len(self.nodes)), dtype=complex)
+
+    def at(self, frequency):
+        """Index of a frequency on the grid, which must hold it."""
+        position = int(np.argmin(np.abs(self.frequency - frequency)))
+        if abs(self.frequency[position] - frequency) > 1e-6 * frequency:
+            raise ModelError(f"the {self.what} have no point at {frequency / 1e6:g} MHz")
+        return position
+
+    def solve(self, position, currents):
+        """Node voltages at one grid point for injected node currents {node: current}."""
+        vector = np.zeros(len(self.nodes), dtype=complex)
+        for node, value in currents.items():
+            vector[self.index[node]] += value
+        try:
+            return np.linalg.solve(self.matrix[position], vector)
+        except np.linalg.LinAlgError as error:
+            raise ModelError(f"the {self.what} are singular at {self.frequency[position] / 1e6:g} MHz") from error
+
+
+class Network(Equations):
     """The linear network of differential nodes, one admittance matrix a frequency.
 
     nodes: names in order; source: the node that the signal source feeds through its own
@@ -79,23 +108,13 @@ class Network:
     """
 
     def __init__(self, frequency, nodes, source, output, source_conductance):
-        self.frequency = np.asarray(frequency, dtype=float)
-        self.nodes = list(nodes)
-        self.index = {name: position for position, name in enumerate(self.nodes)}
+        super().__init__(frequency, nodes)
         self.source, self.output = source, output
         self.source_conductance = source_conductance
-        self.matrix = np.zeros((len(self.frequency), len(self.nodes), len(self.nodes)), dtype=complex)
         self.matrix[:, self.index[source], self.index[source]] += source_conductance
         self.cells = []
         self.noise = []
         self.common = None
-
-    def at(self, frequency):
-        """Index of a frequency on the grid, which must hold it."""
-        position = int(np.argmin(np.abs(self.frequency - frequency)))
-        if abs(self.frequency[position] - frequency) > 1e-6 * frequency:
-            raise ModelError(f"the grid has no point at {frequency / 1e6:g} MHz")
-        return position
 
     def two_port(self, node_in, sign_in, node_out, sign_out, y11, y12, y21, y22):
         """A cell from node_in to node_out; a sign of -1 is a crossed pair of wires."""
@@ -139,16 +158,6 @@ class Network:
         """A noise current of power density `density` (A^2/Hz at `frequency`), injected as
         `injection`: {node: weight} of the differential node currents."""
         self.noise.append(dict(name=name, injection=injection, frequency=np.asarray(frequency), density=np.asarray(density)))
-
-    def solve(self, position, currents):
-        """Node voltages at one grid point for injected node currents {node: current}."""
-        vector = np.zeros(len(self.nodes), dtype=complex)
-        for node, value in currents.items():
-            vector[self.index[node]] += value
-        try:
-            return np.linalg.solve(self.matrix[position], vector)
-        except np.linalg.LinAlgError as error:
-            raise ModelError(f"the node equations are singular at {self.frequency[position] / 1e6:g} MHz") from error
 
     def transfer(self, position):
         """Node voltages for 1 V of source at one grid point."""
@@ -267,21 +276,11 @@ class Network:
         return density / gain
 
 
-class CommonMode:
+class CommonMode(Equations):
     """The common-mode node equations: node common modes (v = (vp + vn) / 2, i = (ip + in) / 2)
     and single-ended control nets, one admittance matrix a frequency."""
 
-    def __init__(self, frequency, nodes):
-        self.frequency = np.asarray(frequency, dtype=float)
-        self.nodes = list(nodes)
-        self.index = {name: position for position, name in enumerate(self.nodes)}
-        self.matrix = np.zeros((len(self.frequency), len(self.nodes), len(self.nodes)), dtype=complex)
-
-    def at(self, frequency):
-        position = int(np.argmin(np.abs(self.frequency - frequency)))
-        if abs(self.frequency[position] - frequency) > 1e-6 * frequency:
-            raise ModelError(f"the common-mode grid has no point at {frequency / 1e6:g} MHz")
-        return position
+    what = "common-mode equations"
 
     def ports(self, nodes, admittance):
         """A block's admittance matrix (grid, port, port) over its ports on `nodes`."""
@@ -298,16 +297,6 @@ class CommonMode:
             a, b = self.index[nodes[0]], self.index[nodes[1]]
             self.matrix[:, a, b] -= y
             self.matrix[:, b, a] -= y
-
-    def solve(self, position, currents):
-        vector = np.zeros(len(self.nodes), dtype=complex)
-        for node, value in currents.items():
-            vector[self.index[node]] += value
-        try:
-            return np.linalg.solve(self.matrix[position], vector)
-        except np.linalg.LinAlgError as error:
-            raise ModelError(f"the common-mode equations are singular at {self.frequency[position] / 1e6:g} MHz") from error
-
 
 def edges(frequency, gain_db, drop=3.0):
     """The -drop dB edges of a band-pass response about its peak, by linear interpolation."""

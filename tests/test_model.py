@@ -164,3 +164,27 @@ def test_block_result_reads_back(tmp_path):
     scale, columns = blocks.read_columns(str(good), ["i(va)", "i(vb)"], True)
     assert list(scale) == [4e7, 5e7]
     assert columns["i(vb)"][1] == 7 + 8j
+
+
+def test_common_mode_beat_in_the_static_limit():
+    print("a square term into a resistive common mode, mixed back by the cell: the composite cubic's closed form")
+    g1, q2, k, conductance, amplitude = 1e-3, 2e-3, 5e-3, 1e-4, 25e-3
+    network = model.Network(GRID, ("x", "y"), "x", "y", 1e-3)
+    network.one_port("y", np.full(len(GRID), 1e-3, dtype=complex))
+    zero = np.zeros(len(GRID), dtype=complex)
+    network.two_port("x", 1, "y", 1, zero, zero, np.full(len(GRID), g1, dtype=complex), zero)
+    common = network.common_mode([2e6, 80e6, 158e6, 162e6], ("x", "y"))
+    common.ports(["x", "y"], np.tile(np.diag([1.0, conductance]).astype(complex), (4, 1, 1)))
+    beat = dict(carriers={"i": ("x", 1)}, squares=[("i", (SWEEP, q2 * SWEEP ** 2), q2)], mixes=[("i", k, "y")], cm_out="y")
+    network.nonlinear("cell", "x", 1, "y", 1, (SWEEP, g1 * SWEEP), beat)
+    # the common mode at y is -q2 v^2 / G, so the cell's current is g1 v - (k q2 / G) v^3
+    expected = 20 * math.log10(0.75 * k * q2 / conductance * amplitude ** 2 / g1)
+    assert network.im3(amplitude, 79e6, 81e6) == pytest.approx(expected, abs=0.01)
+    assert network.sidebands[0] == pytest.approx(network.sidebands[1], abs=0.01)
+    # a common mode with a phase makes the sidebands differ: one sees the beat's conjugate
+    lagging = np.tile(np.diag([1.0, conductance]).astype(complex), (4, 1, 1))
+    lagging[:, 1, 1] = conductance * (1 + 1j)
+    common.matrix[:] = 0
+    common.ports(["x", "y"], lagging)
+    network.im3(amplitude, 79e6, 81e6)
+    assert abs(network.sidebands[0] - network.sidebands[1]) > 1

@@ -8,7 +8,10 @@ pseudo-differential wings have G''m of opposite sign, so that their third-order 
 the output; the cell's Gm and G''m against differential input are in
 [doc/plots/gm_gpp.png](doc/plots/gm_gpp.png). The main transconductor gm_main is drawn, with both
 halves' wings interleaved common-centroid, and its extracted netlist stands in every gm_main
-instance of every filter bench.
+instance of every filter bench. A Python model of the filter, built from block simulations at
+the filter's own operating point, gives IM3 against tone amplitude, the tuning curve and the
+noise density, and agrees with the transistors at the typical two-tone point. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
           AC coupling                resonator 1                   resonator 2
@@ -98,14 +101,20 @@ on the pending list.
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the filter's AC bench at typical, prints its figures and plots `doc/plots/ac_tt.png` |
+| `make sim` | runs the filter's AC bench at typical, prints its figures and plots `build/ac_tt.png` |
 | `make test` | what CI runs: the pytest cases, the layout, `signoff run` whole on every configuration in `signoff/`, then `signoff/pending` |
 
 `.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`. Other targets:
 `make layout` writes `build/gds/gm_main.gds`, `make crossings` runs the crossings and writes
 `doc/crossings.md`, `make gmid` writes gm/ID tables of the kit's devices to `build/gmid/`,
-`make plots` renews the design plots, and `make datasheet` writes `doc/datasheet.md` and its plots from
+`make plots` renews the committed plots of this page (`doc/plots/gm_gpp.png`, `ac_tt.png`,
+`gm_main_layout.png`) from fresh typical runs, and `make datasheet` writes `doc/datasheet.md` and its plots from
 the finished run in `build/signoff/hacif` (`tools/datasheet.py`; `COMMIT=` names the run's commit).
+
+## Logic
+
+The IP holds no logic: the trim code is three static pins, and every signal path is analog. A
+logic bench, its OpenROAD flow and a planted logic fault therefore do not apply.
 
 ## Pins
 
@@ -125,7 +134,8 @@ the finished run in `build/signoff/hacif` (`tools/datasheet.py`; `COMMIT=` names
 | `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, and the levels `resonator` and `hacif` |
 | `layout/` | `gm_main.py`, the gdstk script that draws gm_main |
 | `benches/` | plain ngspice decks, one a bench; `tune.inc` is the centring and trim search |
-| `measure/` | the two-tone IM3 extractor that the im3 and gm_im3 benches call, and the check-tone gain of the held-V_ctr latch benches |
+| `model/` | the filter model: `hacif_model.py` (the node equations, cubic fits, common-mode beat and noise), `blocks.py` (the block benches), `netlist.py` (the filter's topology read from `src/`), `bench.py` and `filter.sp` (the `model` bench) |
+| `measure/` | the two-tone IM3 extractor that the im3 and gm_im3 benches call, the closed resonator's IM3, and the check-tone gain of the held-V_ctr latch benches |
 | `signoff/` | `hacif.limits.toml` (the locked rows, an exact copy), `hacif.toml` (cells, benches, project rows, faults), `gm_main.toml` (the drawn cell), `pending` |
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `tests/` | pytest cases, `cases/` (inputs written here), `faults/` (planted faults) |

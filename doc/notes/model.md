@@ -10,15 +10,36 @@ each instance of the filter alone at the filter's own operating point:
 
 | element | measured | used as |
 |---|---|---|
-| gm_main, gm_in, gm_cpl | y11, y12, y21, y22 from 40 to 120 MHz, input driven or output driven; DC sweep of the differential input; output noise current | transadmittance (gm with its phase), output and input admittance, cubic fit, noise |
-| negres, cmfb | admittance of the node pair; negres also its DC curve; noise current | node admittance, cubic fit (negres), noise |
-| cap_cmim, cparasitic, the dummy NMOS, rhigh | admittance of each terminal on a node side; rhigh's noise | node and coupling admittance, noise |
+| gm_main, gm_in, gm_cpl | y11, y12, y21, y22 from 40 to 120 MHz, input driven or output driven; DC sweep of the differential input and output; output noise current | transadmittance (gm with its phase), output and input admittance, cubic fit, noise |
+| the same | common-mode admittances between input, output and CMFB control net; y21 and y22 with each of these 5 mV above and below; common-mode output current at twice an 80 MHz tone | common-mode beat |
+| negres | admittance of the node pair, its DC curve, noise current; common-mode admittance, y at a shifted common mode, square term at 160 MHz | node admittance, cubic fit, noise, beat |
+| cmfb | admittance of the node pair, noise current; common-mode admittance between the node and its output | node admittance, noise, the CMFB loops |
+| cap_cmim, cparasitic, the dummy NMOS, rhigh | admittance of each terminal on a node side; rhigh's noise | node and coupling admittance (both modes), noise |
 
 The operating point of every block (bias nets, node common modes, each node's CMFB control
 voltage) is printed by the filter bench itself after its search, at the found V_ctr and at
 V_ctr 0.40 to 1.00 V in 0.1 V steps, so the blocks are measured at the filter's own state and
-at no assumed one. The bench conditions of the specification (a balanced 1 kOhm source and 0.5 pF
+at no assumed one. There are four block benches at the found point (differential with DC
+curves and noise, common mode, single tone) and one differential bench at each V_ctr of the
+sweep. The bench conditions of the specification (a balanced 1 kOhm source and 0.5 pF
 on each output side) are the only typed-in values.
+
+## The common-mode beat
+Each pseudo-differential half has a square term, so each cell (and negres) leaves a
+common-mode current at its output at the tone spacing (2 MHz) and at twice each tone. The model
+solves a second set of node equations for the common mode of the six nodes and the four CMFB
+control nets, with every block's common-mode admittances between its input, output and control
+net (the CMFB loops included), measured at 2, 80, 158 and 162 MHz. The common-mode voltages
+then move each cell's y21 and y22 by the amounts measured on copies whose input, output or
+control net sits 5 mV above and below its operating point, and that mixing with the tones gives
+further products at 2 f1 - f2 and 2 f2 - f1. The square term comes from the DC curves at 2 MHz,
+and at 160 MHz from a short single-tone transient of each cell, because the replica and mirror
+paths that cancel it at DC do not cancel it there.
+
+These equations are the transistors' to within the printing of ngspice too: a common-mode
+current of 0.5 A a side into the output nodes of the filter at V_ctr 0.576 V and code 4 gave
+91.1 + 74.5j V at a2 and 1394 - 59 j V at the a2 CMFB control net at 2 MHz (AC of the whole
+filter), where the model's common-mode equations give 91.2 + 74.4j and 1394 - 59 j.
 
 ## Agreement with the transistors
 
@@ -31,22 +52,34 @@ centring point (V_ctr 0.576 V, code 4):
 | centre (midpoint of the -3 dB edges) | 79.997 MHz | 79.997 MHz | 0.0002 MHz |
 | rejection at 60 / 100 MHz | 32.78 / 28.51 dB | 32.78 / 28.51 dB | below 0.01 dB |
 | noise at 80 MHz, referred to the source | 104.8 nV/rtHz | 104.7 nV/rtHz (noise bench, CI run of 6d80b01) | 0.1 % |
-| IM3, worse sideband, 25 mV peak a tone | -54.03 dBc | -51.82 dBc | 2.21 dB (row at most 3 dB) |
+| IM3, lower / upper sideband, 25 mV peak a tone | -51.26 / -55.59 dBc | -51.82 / -55.15 dBc | 0.55 dB on the worse (row at most 3 dB) |
+| the same without the common-mode beat | -54.67 / -54.02 dBc | | 2.2 dB |
+| IM3 at 50 mV peak a tone | -39.5 dBc | -39.9 dBc (im3_big, CI run of 6d80b01) | |
 
-The linear network is the transistors' to within the printing of ngspice, so the whole IM3
-difference lies in the products. The cubic fit over each cell's two-tone peak gives the same
-products as an exact two-tone through the same DC curves to within 0.06 dB, so it is not the
-fit either. The model gives -54.7 and -54.0 dBc at the lower and upper sidebands; the
-transistors give -51.8 and -55.2 dBc. A static nonlinearity gives equal sidebands; unequal ones
-come from a product that depends on the tone spacing. That is the common-mode beat of the
-cells' square term at 2 MHz (and 160 MHz), which the common-mode loops turn into a common-mode
-voltage that moves each cell's gm. The model is differential only and leaves it out, so it
-reads about 2 dB low on the lower sideband at tt.
+Without the beat the model has equal sidebands, as a static nonlinearity must, and reads 2.2 dB
+low. The cubic fit is not the cause: over each cell's two-tone peak it gives the same products
+as an exact two-tone through the same DC curves to within 0.06 dB. With the beat the model
+gives the transistors' unequal sidebands. The larger part of the beat comes through the common
+mode at twice the tones: with the square term at 160 MHz taken from the DC curves instead of the
+single-tone bench, the model read -48.4 dBc, 3.5 dB high.
 
-The four main cells give -64.9 to -69.0 dBc each at the output and -54.8 dBc together, 10 dB
-over the largest one (four equal cells in phase would add 12 dB; the two resonators' cells see
-different swings and reach the output through different paths). The four negres give -72.6 to
--79.5 dBc each and -63.8 dBc together.
+At the other corners (`signoff sim signoff/hacif.toml model --corner ss_cold`, and `ff_hot`):
+
+| corner | V_ctr, code | transistors, lower / upper | model with the beat | model without | difference |
+|---|---|---|---|---|---|
+| tt | 0.576 V, 4 | -51.82 / -55.15 dBc | -51.26 / -55.59 dBc | -54.02 dBc | 0.55 dB |
+| ss_cold | 0.689 V, 4 | -44.96 / -49.97 dBc | -47.72 / -55.60 dBc | -53.46 dBc | 2.77 dB |
+| ff_hot | 0.482 V, 6 | -47.46 / -48.86 dBc | -45.49 / -46.50 dBc | -46.11 dBc | 1.97 dB |
+
+At ss_cold the beat is the larger part of the filter's IM3, and the model carries most of it
+but reads 2.8 dB low; at ff_hot it reads 2 dB high. The specification asks agreement only at the
+typical point (row `model_im3`); the corners are printed, and the model's gain and centre are
+held to the transistors' at every corner (rows `model_gain`, 0.2 dB, and `model_centre`, 0.1
+MHz: 0.001 dB and 0.0003 MHz at worst).
+
+The four main cells give -60.8 dBc at most each at the output and -52.9 dBc together, 8 dB over
+the largest one (four equal cells in phase would add 12 dB; the two resonators' cells see
+different swings and reach the output through different paths).
 
 ## Failure: the first second circuit fault did not move the model
 The plan's example fault, M9 of the right wing gated by the same input as M7, was tried as a
