@@ -68,7 +68,7 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - ``tests/test_model.py`` (a fifth-order cell within 1 dB of its closed form and a wide
        fit 20 dB off, four equal cells at +12.0 dB, negres on a tank against its closed form);
        row ``model_im3`` on the ``model`` bench; row ``model_im3_own`` with the planted fault
-       ``tests/faults/gm_in_scale_digit_dropped.patch``.
+       ``tests/faults/gm_in_scale_decimal_point.patch``.
    * - R7
      - Breaking the CM loop with an L/C at the amplifier output removes its second pole and
        reads 86 degrees where the loop has about 38.

@@ -86,7 +86,16 @@ def main():
     value, shares = network.im3(TONE, *TONES, shares=True)
     sidebands = network.sidebands
     static = model.filter_network(frequency, found).im3(TONE, *TONES)
-    sweep_im3 = [network.im3(amplitude, *TONES) for amplitude in AMPLITUDES]
+    # the amplitude sweep ends where a node's two-tone peak leaves the DC curves
+    sweep_im3 = []
+    for amplitude in AMPLITUDES:
+        try:
+            sweep_im3.append(network.im3(amplitude, *TONES))
+        except model.SpanError as error:
+            print(f"model: IM3 against amplitude stops below {amplitude * 1e3:g} mV: {error}")
+            break
+    if len(sweep_im3) < 2:
+        raise model.ModelError("the IM3 against amplitude has fewer than two points")
     noise_frequency = np.linspace(blocks.AC_START, blocks.AC_STOP, blocks.NOISE_POINTS)
     noise = [network.input_noise(f, temperature) * 1e9 for f in noise_frequency]
     tuning = {"vctr": [], "fc_mhz": [], "gain80_db": []}
@@ -133,7 +142,8 @@ def main():
     figure("rej60_db", shape["rej60_db"])
     figure("rej100_db", shape["rej100_db"])
     figure("noise_nv", network.input_noise(80e6, temperature) * 1e9)
-    figure("im3_100mv_dbc", sweep_im3[AMPLITUDES.index(50e-3)])
+    if len(sweep_im3) > AMPLITUDES.index(50e-3):
+        figure("im3_100mv_dbc", sweep_im3[AMPLITUDES.index(50e-3)])
 
     record = {
         "corner": env["SIGNOFF_CORNER"], "vctr": vctr, "code": code,
@@ -145,7 +155,7 @@ def main():
         "shares_dbc": shares,
         "response": {"freq_hz": frequency.tolist(), "gain_db": gain_db.tolist()},
         "response_tran": {"freq_hz": ac_frequency.tolist(), "gain_db": (20 * np.log10(ac_gain)).tolist()},
-        "im3_vs_amplitude": {"tone_mv": [a * 1e3 for a in AMPLITUDES], "im3_dbc": sweep_im3},
+        "im3_vs_amplitude": {"tone_mv": [a * 1e3 for a in AMPLITUDES[:len(sweep_im3)]], "im3_dbc": sweep_im3},
         "vctr_sweep": tuning,
         "noise": {"freq_hz": noise_frequency.tolist(), "vn_nv": noise},
     }

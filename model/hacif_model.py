@@ -53,6 +53,10 @@ class ModelError(ValueError):
     """The model cannot give a figure from what it was given."""
 
 
+class SpanError(ModelError):
+    """A fit reaches past the DC curve it is fitted to."""
+
+
 def fit_cubic(voltage, current, span):
     """Cubic fit c0..c3 of current against voltage over |voltage| <= span."""
     if not span > 0 or not math.isfinite(span):
@@ -61,7 +65,7 @@ def fit_cubic(voltage, current, span):
     if np.count_nonzero(inside) < 8:
         raise ModelError(f"the DC curve has fewer than 8 points within +-{span * 1e3:.2f} mV")
     if np.max(np.abs(voltage)) < span * (1 - 1e-6):
-        raise ModelError(f"the DC curve stops short of +-{span * 1e3:.2f} mV")
+        raise SpanError(f"the DC curve stops short of +-{span * 1e3:.2f} mV")
     coefficients = np.polyfit(voltage[inside], current[inside], 3)
     return coefficients[::-1]
 

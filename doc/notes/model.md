@@ -81,10 +81,23 @@ The four main cells give -60.8 dBc at most each at the output and -52.9 dBc toge
 the largest one (four equal cells in phase would add 12 dB; the two resonators' cells see
 different swings and reach the output through different paths).
 
-## Failure: the first second circuit fault did not move the model
-The plan's example fault, M9 of the right wing gated by the same input as M7, was tried as a
-patch to `src/gmcell.sp`. gm_main is drawn, so every gm_main instance is the extracted layout
-and does not take the patch; only gm_in, gm_cpl, negres and the bias replica do. The model's IM3
-at tt went from -54.03 to -54.52 dBc (gm_in's and the couplings' products fell, negres's barely
-moved), far from the -40 dBc of the row, so it was the wrong fault. The planted fault is now a
-digit dropped from gm_in's scale (0.68 for 0.168), which moves every node's swing.
+## Failure: the first faults for the model's row were too small
+The planted fault for the row `model_im3_own` (the model's own IM3 at tt, held to the
+specification's -40 dBc) must be a slip that crosses that limit. Each candidate was a patch
+applied to a copy of the project and run with `signoff sim signoff/hacif.toml model --corner tt`:
+
+| slip | model IM3 at tt | transistors, same run | caught |
+|---|---|---|---|
+| none | -51.26 dBc | -51.82 dBc | |
+| M9 of the right wing gated by M7's input (`src/gmcell.sp`) | -54.52 dBc (model without the beat; -54.03 unpatched) | -53.24 dBc | no |
+| gm_in scaled 0.68 for 0.168 (a digit dropped) | -41.40 dBc, code 0, gain 6.37 dB | -41.73 dBc | no |
+| gm_main placed as gm_in (`src/hacif.sp`) | -38.59 dBc, code 0, gain 8.27 dB | -38.47 dBc | by 1.4 dB |
+| gm_in scaled 1.68 for 0.168 (the decimal point one place off) | -35.16 dBc, code 0, gain 10.60 dB | -34.57 dBc | by 4.8 dB |
+
+gm_main is drawn, so every gm_main instance is the extracted layout and does not take a patch to
+`src/gmcell.sp`; the M9 slip reached only gm_in, gm_cpl, negres and the bias replica, whose
+products fell. A larger input transconductance is partly undone by the trim search, which takes
+the lowest code, so the node swings grow by less than the slip. The planted fault is the last
+one (`tests/faults/gm_in_scale_decimal_point.patch`). The larger swings needed the DC sweep of
+the fits to reach +-1.0 V, and the IM3 against amplitude now stops where a node's two-tone peak
+would leave the DC curves; the figure at 25 mV a tone must always be inside them.
