@@ -209,7 +209,9 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        the resonator's loop gain and removes the driving cell's products
        (``doc/notes/cell_im3.md``). -81.4, -75.7 and -76.9 dBc at tt, ss_cold and ff_hot.
      - Rows ``cell_im3`` (tt, -78 dBc), ``cell_im3_corners`` and ``cell_im3_mismatch`` (-75 dBc);
-       the last is pending (three of eight samples miss, -65.5 dBc at worst). The closed
+       the last is pending (three of eight samples miss, -67.9 dBc at worst on the extracted
+       cell; the spread follows node b's open low-frequency path in the bench, and three mends
+       of the cell missed). The closed
        resonator: rows ``cell_im3_closed`` (tt, -79.4 dBc against -78) and
        ``cell_im3_closed_corners`` (-75 dBc; ss_cold misses at -74.7, pending).
    * - R21
