@@ -27,7 +27,8 @@ noise density, and agrees with the transistors at the typical two-tone point. Th
 
 Each row is taken after the bench's own V_ctr centring and Q-trim search, on the whole filter
 in transistors, with gm_main extracted from its layout in all four instances and the other blocks
-(gm_in, gm_cpl, cmfb, negres, bias) as schematics.
+(gm_in, gm_cpl, cmfb, negres, bias) as schematics; the model row compares the Python model with
+the transistors at the same point. Every corner's figure is in the datasheet.
 
 | row (specification) | limit | worst over tt, ss_cold, ff_hot | at | netlist | status |
 |---|---|---|---|---|---|
@@ -40,42 +41,49 @@ in transistors, with gm_main extracted from its layout in all four instances and
 | rejection at 100 MHz | at least 24 dB | 28.5 dB | ff_hot | extracted gm_main | met |
 | IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -45.0 dBc | ss_cold | extracted gm_main | met |
 | IM3 over 8 fixed-seed mismatch samples | at most -40 dBc | -46.8 dBc | tt sample 3 | extracted gm_main | met |
-| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 115.9 nV/rtHz | ff_hot | extracted gm_main | met |
+| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 115.85 nV/rtHz | ff_hot | extracted gm_main | met |
 | supply current, idle after power-up | at most 4.2 mA | 2.90 mA | tt | extracted gm_main | met |
 | node common mode 1 us after the supply ramp | at most 60 mV | 7.4 mV | ss_cold | extracted gm_main | met |
 | common-mode loop phase margin | at least 50 deg | 67.1 deg | ss_cold | extracted gm_main | met |
 | ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -29.4 dB | ss_cold | extracted gm_main | met |
 | ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -76.9 dB | ss_cold | extracted gm_main | met |
-| model IM3 against transistors | at most 3 dB | not built | | model | pending |
+| model IM3 against the transistors, typical two-tone point | at most 3 dB | 0.55 dB (model -51.26, transistors -51.82 dBc) | tt | model | met |
 | stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.7 dBc (-39.9 at best) | ss_cold | extracted gm_main | missed |
 | stretch: noise at tt | at most 120 nV/rtHz | 104.7 nV/rtHz | tt | extracted gm_main | met |
 
-Of the project's own rows (`signoff/hacif.toml`), one was open in the CI run: gm_main's own IM3 between two
-resonator nodes over the eight mismatch samples reaches -67.9 dBc at worst against the plan's
--75 dBc (three samples miss it), while the same cell gives -82.4, -76.0 and -76.1 dBc at tt,
-ss_cold and ff_hot (`doc/notes/cell_im3.md`). The filter's own IM3 over the same samples is met.
-The others are met, among them the search error of every filter bench from two measured -3 dB
-edges (at most 0.010 MHz), the IM3 bench's tone gains against its small-signal gain (0.28 dB at
-worst, 0.24 dB over the samples), the node common mode before each kick (8.7 mV at worst) and the
-80 MHz gain after a forced latch with V_ctr held at 0.40 V (0.68 dB at ss_cold, limit 1 dB).
+The model (`model/`, `doc/notes/model.md`) is the filter's node equations with every admittance,
+DC curve and noise density taken from block benches at the filter's own operating point, cubic
+fits over each cell's two-tone peak, and the common-mode beat of the cells' square terms through
+the CMFB loops. Its gain and centre agree with the transistors' within 0.002 dB and 0.0003 MHz at
+every corner (rows `model_gain` and `model_centre`), its noise with the noise bench within 0.1 %,
+and its IM3 within 0.55, 2.77 and 1.97 dB at tt, ss_cold and ff_hot (only tt is a row).
 
-Two rows came after that run and were taken with `signoff sim` at tt, ss_cold and ff_hot on
-commit 0abd0e4 (gm_main extracted). `cmfb_step`, the common-mode overshoot after a current step
-at the node of least margin, is 8.0 % at worst (ff_hot) against 18 %, the second-order figure
-at the margin row's 50 degrees (`doc/notes/cmfb.md`). `cell_im3_closed` and
-`cell_im3_closed_corners` run gm_main in the filter's closed resonator with its CMFB, negres and
-input cell, and refer the resonator's IM3 to one cell: -79.44 dBc at tt (limit -78), -76.23 at
-ff_hot and -74.70 at ss_cold, which misses -75 dBc and is pending. The common-mode beat at 2 MHz,
-circulating through the loop, costs 4.3 and 5.8 dB of it at tt and ss_cold
-(`doc/notes/cm_beat.md`).
+Of the project's own rows (`signoff/hacif.toml`), two are open and listed in `signoff/pending`.
+gm_main's own IM3 between two resonator nodes over the eight mismatch samples reaches -67.93 dBc
+at worst against the plan's -75 dBc (three samples miss it), while the same cell gives -82.38,
+-75.96 and -76.11 dBc at tt, ss_cold and ff_hot; the spread follows the bench's open
+low-frequency path at node b rather than the cell's null, and three recorded mends of the cell
+missed it (`doc/notes/cell_im3.md`). In the filter's closed resonator, referred to one cell,
+gm_main gives -79.44, -74.70 and -76.23 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75
+dBc by 0.3 dB (`doc/notes/cm_beat.md`). The filter's own IM3 rows are met at every corner and
+sample. The others are met, among them the closed-loop common-mode step overshoot (8.0 % at
+worst against 18 %, the second-order figure at the margin row's 50 degrees), the model's own IM3
+at tt (-51.26 dBc against -40, the row of the second planted circuit fault), the search error of
+every filter bench from two measured -3 dB edges (at most 0.010 MHz), the IM3 bench's tone gains
+against its small-signal gain (0.28 dB at worst) and the 80 MHz gain after a forced latch with
+V_ctr held at 0.40 V (0.68 dB at ss_cold, limit 1 dB). The three planted circuit faults (CMFB
+inputs swapped, CMFB zero resistor too long, gm_in's scale with its decimal point one place off)
+and the layout fault are each caught.
 
-The other figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
-clone of commit 6d80b01 with an empty HOME, 2026-12-23, whose own table is
-`build/signoff/hacif/spec/table.md`. signoff's table labels every row "on the schematic"; its
-notes and the netlists of that run show gm_main extracted in every instance (58 devices a cell)
-and list the other blocks as simulated from their SPICE. Each block's shortest bench and the
-filter's AC bench were also run once at the crossings of supply with process and temperature and
-of passives with transistors (`doc/crossings.md`, `make crossings`).
+All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
+clone of commit RUNCOMMIT with an empty HOME, 2026-12-23, whose own table is
+`build/signoff/hacif/spec/table.md`; `make datasheet` turns that run into `doc/datasheet.md`.
+signoff's table labels every row "on the schematic", the model's rows too; its notes and the
+netlists of that run show gm_main extracted in every instance (58 devices a cell) and list the
+other blocks as simulated from their SPICE, and the datasheet marks each figure from the run's
+own netlists. Each block's shortest bench and the filter's AC bench were also run once at the
+crossings of supply with process and temperature and of passives with transistors
+(`doc/crossings.md`, `make crossings`, on commit 6d80b01).
 
 Rows still open, and parts of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
