@@ -76,7 +76,7 @@ inputs swapped, CMFB zero resistor too long, gm_in's scale with its decimal poin
 and the layout fault are each caught.
 
 All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
-clone of commit RUNCOMMIT with an empty HOME, 2026-12-23, whose own table is
+clone of commit 83016af with an empty HOME, 2026-12-23, whose own table is
 `build/signoff/hacif/spec/table.md`; `make datasheet` turns that run into `doc/datasheet.md`.
 signoff's table labels every row "on the schematic", the model's rows too; its notes and the
 netlists of that run show gm_main extracted in every instance (58 devices a cell) and list the
@@ -154,31 +154,32 @@ logic bench, its OpenROAD flow and a planted logic fault therefore do not apply.
 
 Minutes of each bench's runs inside the CI run above (eight runs at a time on 8 cores, one
 ngspice thread each, so about one CPU each; each run's time from its deck to its last output),
-beside the plan's budget a run. The cmfb bench's closed-loop step, added after that run, took it
-to 0.8 minutes at tt with `signoff sim` (one ngspice thread).
+beside the plan's budget a run.
 
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
-| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.1 | 0.6 | 1.5 (gm_dc) |
-| gm_im3 | 3 and 8 mismatch samples | 2.8 | 27.0 | (within gm_dc's group) |
-| ac | 3, and 2 at the temperature crossings | 0.5 | 1.5 | 1.5 |
-| trim | 3 | 0.5 | 0.9 | |
+| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.2 | 0.5 | 1.5 (gm_dc) |
+| gm_im3 | 3 and 8 mismatch samples | 2.2 | 23.5 | (within gm_dc's group) |
+| gm_im3_closed | 3 | 0.8 | 2.4 | |
+| ac | 3, and 2 at the temperature crossings | 0.4 | 1.4 | 1.5 |
+| trim | 3 | 0.6 | 1.0 | |
 | res_match | 3 | 0.2 | 0.6 | |
-| im3 | 3 and 8 mismatch samples | 1.9 | 21.3 | 4 |
-| im3_big | 3 | 2.2 | 5.6 | 4 |
+| im3 | 3 and 8 mismatch samples | 1.7 | 18.4 | 4 |
+| im3_big | 3 | 1.7 | 4.5 | 4 |
 | noise | 3 | 0.5 | 0.7 | 1.5 |
-| tran | 3 | 4.9 | 14.0 | 4 |
-| startup | 3 | 1.8 | 4.9 | 3 |
-| startup_ibias_late, startup_vctr_late | 3 each | 2.2, 2.3 | 12.6 | 3 |
-| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 4.1 to 4.3 | 35.2 | 3 |
-| kick | 3 | 2.6 | 6.8 | 4 |
-| cmfb | 3 | 0.5 | 0.9 | 1.5 |
-| gm_im3_closed | 3 | 1.1 (signoff sim, not yet in a CI run) | | |
+| tran | 3 | 4.6 | 12.6 | 4 |
+| startup | 3 | 1.7 | 4.5 | 3 |
+| startup_ibias_late, startup_vctr_late | 3 each | 2.1, 2.2 | 11.8 | 3 |
+| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 3.4 to 3.7 | 30.4 | 3 |
+| kick | 3 | 2.1 | 5.6 | 4 |
+| cmfb | 3 | 0.8 | 1.6 | 1.5 |
+| model | 3, and 1 under its planted fault | 4.4 | 10.7, and 5.3 minutes of wall time for the three faults | 5 |
 
-The whole `.ci/run` took 18.9 minutes of wall time and 132.8 CPU minutes (user plus system) on
-commit 6d80b01, 18.5 minutes and 130.6 CPU minutes on commit c28c507, and 17.5 minutes and 121.8 CPU minutes
-on a clean clone of commit cb9e980 (the final run, same figures in every row), against a budget of 200 CPU minutes and 35 minutes of wall time with the extracted cell: no run
-is over 6 minutes, and tran, im3_big and the forced-latch benches are over their budgets a run.
-The two-tone benches run at a 200 ps step, checked against 50 ps (`doc/notes/time_step.md`), and
-operating points converge without ngspice's transient fallback in every run but ac at ff_hot and
-0 C (`doc/notes/operating_point.md`).
+The whole `.ci/run` took 23.8 minutes of wall time and 137.3 CPU minutes (user plus system) on
+a clean clone of commit 83016af (the final run), and 32.7 minutes and 170.5 CPU minutes on a
+clean clone of commit ddf0ff5 while two other simulations shared the machine (the same figures
+in every row), against a budget of 200 CPU minutes and 35 minutes of wall time with the
+extracted cell: no run is over 5 minutes, and tran and the forced-latch benches are over their
+budgets a run. The two-tone benches run at a 200 ps step, checked against 50 ps
+(`doc/notes/time_step.md`), and operating points converge without ngspice's transient fallback
+in every run but ac at ff_hot and 0 C (`doc/notes/operating_point.md`).
