@@ -36,10 +36,11 @@ further products at 2 f1 - f2 and 2 f2 - f1. The square term comes from the DC c
 and at 160 MHz from a short single-tone transient of each cell, because the replica and mirror
 paths that cancel it at DC do not cancel it there.
 
-These equations are the transistors' to within the printing of ngspice too: a common-mode
-current of 0.5 A a side into the output nodes of the filter at V_ctr 0.576 V and code 4 gave
-91.1 + 74.5j V at a2 and 1394 - 59 j V at the a2 CMFB control net at 2 MHz (AC of the whole
-filter), where the model's common-mode equations give 91.2 + 74.4j and 1394 - 59 j.
+These equations agree with the transistors within 0.2 %: a common-mode current of 0.5 A a side
+(an AC magnitude) into the output nodes of the filter at V_ctr 0.576 V and code 4 gave
+91.1 + 74.5j V at a2 and 1394 - 59j V at the a2 CMFB control net at 2 MHz (AC of the whole
+filter, a scratch deck), where the model's common-mode equations give 91.2 + 74.4j and
+1394 - 59j.
 
 ## Agreement with the transistors
 
