@@ -25,11 +25,14 @@ cserv svf 0 1
 bcmp cmp 0 v = v(vcm) + 0.5*v(svf)
 bcmn cmn 0 v = v(vcm) - 0.5*v(svf)
 
-* two tones about vcm into the driving cell; their amplitude is set after the search
-vt1p inp t1p dc 0 ac 0.5 sin(0 15.75m 79meg)
+* two tones about vcm into the driving cell behind 500 Ohm a side; their amplitude is set after
+* the search
+vt1p sp t1p dc 0 ac 0.5 sin(0 15.75m 79meg)
 vt2p t1p cmp dc 0 sin(0 15.75m 81meg)
-vt1n inn t1n dc 0 ac -0.5 sin(0 -15.75m 79meg)
+vt1n sn t1n dc 0 ac -0.5 sin(0 -15.75m 79meg)
 vt2n t1n cmn dc 0 sin(0 -15.75m 81meg)
+rsp sp inp 500
+rsn sn inn 500
 
 * node a: the driving cell (gA of a resonator) with the node's capacitors, CMFB, negres, wire
 * and a1's 0.5 pF dummy
@@ -151,7 +154,7 @@ echo "search: V_ctr $&vc V, code $&code, ln|L| $&err"
 
 * set each tone to 31.5 mV peak differential at node a
 ac lin 3 79meg 81meg
-let ga = mag((v(ap) - v(an))/(v(inp) - v(inn)))
+let ga = mag((v(ap) - v(an))/(v(sp) - v(sn)))
 let amp = 15.75e-3/ga[0]
 alter @vt1p[sin] = [ 0 $&amp 79meg ]
 alter @vt1n[sin] = [ 0 -$&amp 79meg ]

@@ -17,11 +17,14 @@ bq2 q2 0 v = v(vdd)*v(qs2)
 xbias ibias vbp vbn vcm vdd 0 bias
 ecm cmh 0 vcm 0 1
 
-* two tones about vcm into the filter's input cell; their amplitude is set after the search
-vt1p inp t1p dc 0 ac 0.5 sin(0 1m 79meg)
+* two tones about vcm into the filter's input cell behind the mixer's 1 kOhm (500 Ohm a side);
+* their amplitude is set after the search
+vt1p sp t1p dc 0 ac 0.5 sin(0 1m 79meg)
 vt2p t1p cmh dc 0 sin(0 1m 81meg)
-vt1n inn t1n dc 0 ac -0.5 sin(0 -1m 79meg)
+vt1n sn t1n dc 0 ac -0.5 sin(0 -1m 79meg)
 vt2n t1n cmh dc 0 sin(0 -1m 81meg)
+rsp sp inp 500
+rsn sn inn 500
 
 * resonator 1 of the filter: gm_in and g21 drive node a, g12 reads it, the 0.5 pF dummy and
 * wire loads; g21's inputs and g12's outputs held at vcm
@@ -164,7 +167,7 @@ wrdata res_ac.txt (v(ap) - v(an))/(v(inp) - v(inn))
 
 * set each tone to 31.5 mV peak differential at node a
 ac lin 3 79meg 81meg
-let ga = mag((v(ap) - v(an))/(v(inp) - v(inn)))
+let ga = mag((v(ap) - v(an))/(v(sp) - v(sn)))
 let amp = 15.75e-3/ga[0]
 alter @vt1p[sin] = [ 0 $&amp 79meg ]
 alter @vt1n[sin] = [ 0 -$&amp 79meg ]
