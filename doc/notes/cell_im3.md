@@ -11,7 +11,7 @@ in the filter:
 
 | node | what drives it | its load |
 |---|---|---|
-| a (the cell's input) | a second gm_main (gA), two ideal tones at its inputs | 40.8 um node capacitors (41.4 um in the runs below), CMFB, negres at the code, 30 fF of wire, the 0.5 pF dummy of a1 |
+| a (the cell's input) | a second gm_main (gA), two tones at its inputs behind 500 Ohm a side | 40.8 um node capacitors (41.4 um in the runs below), CMFB, negres at the code, 30 fF of wire, the 0.5 pF dummy of a1 |
 | b (the cell's output) | the cell under test | 40.8 um node capacitors (41.4 um in the runs below), CMFB, negres at the code, 30 fF of wire, the next gm_main's input |
 
 The loop from the driving cell's input to node b is the resonator's loop gain L. The bench sets
@@ -144,3 +144,8 @@ low-frequency gain are. Larger devices at L 0.13 um would need more current; at 
 right wing loses the expansion that sets the null (DC scan: M2, M7, M8 all at L 0.26 um gave
 a3/a1 -0.4 to -0.6 at every size tried), and A1's null moved again at 80 MHz from where the DC
 scan put it.
+
+The tones reached the driving cell's gates from ideal sources until commit 4935666, which put
+500 Ohm in series on each side and sets the amplitude from the source: at tt the cell's figure
+moved from -82.38 to -82.36 dBc (`signoff sim signoff/hacif.toml gm_im3 --corner tt`), and
+gm_im3_closed's from -79.44 to -79.43 dBc.

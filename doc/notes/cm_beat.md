@@ -9,7 +9,7 @@ the resonator. `benches/gm_im3_closed.sp` measures that.
 Resonator 1 of the filter (the `resonator` block: two gm_main, two CMFB, two negres, its
 capacitors) with its neighbours as in `res_match`: gm_in drives node a, g21 drives it with its
 inputs at vcm, g12 reads it with its outputs held at vcm, the 0.5 pF dummy and the wire loads.
-Two tones about vcm (ideal bench sources) drive gm_in's inputs.
+Two tones about vcm drive gm_in's inputs behind the mixer's 1 kOhm (500 Ohm a side).
 
 - Search: V_ctr centres the -3 dB edges of node a's response on 80 MHz; the code is the one whose
   1/Q (edge spacing over centre) is nearest 1/15, the plan's Q_r at which the filter's kQ is 1
