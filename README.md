@@ -59,12 +59,12 @@ every corner (rows `model_gain` and `model_centre`), its noise with the noise be
 and its IM3 within 0.55, 2.77 and 1.97 dB at tt, ss_cold and ff_hot (only tt is a row).
 
 Of the project's own rows (`signoff/hacif.toml`), two are open and listed in `signoff/pending`.
-gm_main's own IM3 between two resonator nodes over the eight mismatch samples reaches -67.93 dBc
-at worst against the plan's -75 dBc (three samples miss it), while the same cell gives -82.38,
--75.96 and -76.11 dBc at tt, ss_cold and ff_hot; the spread follows the bench's open
+gm_main's own IM3 between two resonator nodes over the eight mismatch samples reaches -68.49 dBc
+at worst against the plan's -75 dBc (four samples miss it), while the same cell gives -82.36,
+-75.96 and -75.89 dBc at tt, ss_cold and ff_hot; the spread follows the bench's open
 low-frequency path at node b rather than the cell's null, and three recorded mends of the cell
 missed it (`doc/notes/cell_im3.md`). In the filter's closed resonator, referred to one cell,
-gm_main gives -79.44, -74.70 and -76.23 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75
+gm_main gives -79.43, -74.69 and -76.22 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75
 dBc by 0.3 dB (`doc/notes/cm_beat.md`). The filter's own IM3 rows are met at every corner and
 sample. The others are met, among them the closed-loop common-mode step overshoot (8.0 % at
 worst against 18 %, the second-order figure at the margin row's 50 degrees), the model's own IM3
@@ -76,7 +76,7 @@ inputs swapped, CMFB zero resistor too long, gm_in's scale with its decimal poin
 and the layout fault are each caught.
 
 All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
-clone of commit 83016af with an empty HOME, 2026-12-23, whose own table is
+clone of commit 4935666 with an empty HOME, 2026-12-23, whose own table is
 `build/signoff/hacif/spec/table.md`; `make datasheet` turns that run into `doc/datasheet.md`.
 signoff's table labels every row "on the schematic", the model's rows too; its notes and the
 netlists of that run show gm_main extracted in every instance (58 devices a cell) and list the
@@ -158,28 +158,28 @@ beside the plan's budget a run.
 
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
-| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.2 | 0.5 | 1.5 (gm_dc) |
-| gm_im3 | 3 and 8 mismatch samples | 2.2 | 23.5 | (within gm_dc's group) |
+| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.2 | 0.6 | 1.5 (gm_dc) |
+| gm_im3 | 3 and 8 mismatch samples | 2.1 | 24.7 | (within gm_dc's group) |
 | gm_im3_closed | 3 | 0.8 | 2.4 | |
-| ac | 3, and 2 at the temperature crossings | 0.4 | 1.4 | 1.5 |
-| trim | 3 | 0.6 | 1.0 | |
+| ac | 3, and 2 at the temperature crossings | 0.4 | 1.5 | 1.5 |
+| trim | 3 | 0.7 | 1.1 | |
 | res_match | 3 | 0.2 | 0.6 | |
-| im3 | 3 and 8 mismatch samples | 1.7 | 18.4 | 4 |
-| im3_big | 3 | 1.7 | 4.5 | 4 |
-| noise | 3 | 0.5 | 0.7 | 1.5 |
-| tran | 3 | 4.6 | 12.6 | 4 |
-| startup | 3 | 1.7 | 4.5 | 3 |
-| startup_ibias_late, startup_vctr_late | 3 each | 2.1, 2.2 | 11.8 | 3 |
-| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 3.4 to 3.7 | 30.4 | 3 |
-| kick | 3 | 2.1 | 5.6 | 4 |
-| cmfb | 3 | 0.8 | 1.6 | 1.5 |
-| model | 3, and 1 under its planted fault | 4.4 | 10.7, and 5.3 minutes of wall time for the three faults | 5 |
+| im3 | 3 and 8 mismatch samples | 1.6 | 17.5 | 4 |
+| im3_big | 3 | 1.5 | 4.0 | 4 |
+| noise | 3 | 0.4 | 0.6 | 1.5 |
+| tran | 3 | 4.1 | 11.9 | 4 |
+| startup | 3 | 1.7 | 4.6 | 3 |
+| startup_ibias_late, startup_vctr_late | 3 each | 2.4, 2.6 | 14.1 | 3 |
+| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 4.2 | 36.2 | 3 |
+| kick | 3 | 1.9 | 5.2 | 4 |
+| cmfb | 3 | 0.7 | 1.5 | 1.5 |
+| model | 3, and 1 under its planted fault | 4.3 | 11.7, and 5.8 minutes of wall time for the three faults | 5 |
 
-The whole `.ci/run` took 23.8 minutes of wall time and 137.3 CPU minutes (user plus system) on
-a clean clone of commit 83016af (the final run), and 32.7 minutes and 170.5 CPU minutes on a
-clean clone of commit ddf0ff5 while two other simulations shared the machine (the same figures
-in every row), against a budget of 200 CPU minutes and 35 minutes of wall time with the
-extracted cell: no run is over 5 minutes, and tran and the forced-latch benches are over their
-budgets a run. The two-tone benches run at a 200 ps step, checked against 50 ps
+The whole `.ci/run` took 25.6 minutes of wall time and 145.8 CPU minutes (user plus system) on
+a clean clone of commit 4935666 (the final run); earlier clean-clone runs took 23.8 minutes and
+137.3 CPU minutes on commit 83016af, and 32.7 minutes and 170.5 CPU minutes on commit ddf0ff5
+while two other simulations shared the machine. The budget is 200 CPU minutes and 35 minutes of
+wall time with the extracted cell: no run is over 5 minutes, and tran and the forced-latch
+benches are over their budgets a run. The two-tone benches run at a 200 ps step, checked against 50 ps
 (`doc/notes/time_step.md`), and operating points converge without ngspice's transient fallback
 in every run but ac at ff_hot and 0 C (`doc/notes/operating_point.md`).

@@ -148,4 +148,6 @@ scan put it.
 The tones reached the driving cell's gates from ideal sources until commit 4935666, which put
 500 Ohm in series on each side and sets the amplitude from the source: at tt the cell's figure
 moved from -82.38 to -82.36 dBc (`signoff sim signoff/hacif.toml gm_im3 --corner tt`), and
-gm_im3_closed's from -79.44 to -79.43 dBc.
+gm_im3_closed's from -79.44 to -79.43 dBc. In the CI run of that commit the eight samples gave
+-74.97, -68.49, -77.90, -73.26, -79.38, -80.70, -68.69 and -77.12 dBc (four miss -75 dBc, sample
+1 by 0.03 dB), and the corners -82.36, -75.96 and -75.89 dBc.
