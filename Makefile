@@ -5,23 +5,30 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest layout signoff pending crossings gmid plots datasheet clean
+.PHONY: all setup sim test pytest layout signoff pending crossings gmid plots datasheet clean
 
 all: sim
 
+# Python packages the scripts and tests import, into the Python that runs them (a virtual
+# environment's too); pip runs only when one of them is missing
+setup:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest, gdstk" 2>/dev/null || \
+	  { echo "installing requirements.txt into $$($(PYTHON) -c 'import sys; print(sys.prefix)')"; \
+	    $(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt; }
+
 # filter AC response at typical: prints the figures and plots the response to build/ac_tt.png
-sim: layout
+sim: setup layout
 	signoff sim signoff/hacif.toml ac --corner tt
 	$(PYTHON) tools/plot_ac.py build/signoff/hacif.sim.ac/spec/ac/tt/ac_response.txt build/ac_tt.png
 
 # what CI runs
-test: pytest signoff pending
+test: setup pytest signoff pending
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -v tests
 
 # gm_main's drawing, from its script (the GDS is built, never committed)
-layout:
+layout: setup
 	$(PYTHON) layout/gm_main.py build/gds/gm_main.gds
 
 # every configuration whole; only SIGNOFF PASS or SIGNOFF OPEN (all that fails is pending) passes

@@ -10,3 +10,8 @@
 .nodeset v(outp)={ns_cm} v(outn)={ns_cm} v(xdut.xcore.b2p)={ns_cm} v(xdut.xcore.b2n)={ns_cm}
 .nodeset v(xdut.xcore.vcm)={ns_cm} v(xdut.xcore.vbp)={vdd-0.610+0.41*ns_d} v(xdut.xcore.vbn)={0.419-0.46*ns_d}
 .nodeset v(xdut.cma1)={ns_cmc} v(xdut.cmb1)={ns_cmc} v(xdut.cma2)={ns_cmc} v(xdut.cmb2)={ns_cmc}
+* the calibration blocks' inner nets, off in manual mode: several connect only to devices that
+* are off, so only leakage sets them, and Newton from 0 V fails there. The guesses and 100 MOhm
+* from every node to ground together converge at every corner
+.include nodeset_cal.inc
+.option rshunt=1e8

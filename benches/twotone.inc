@@ -13,5 +13,5 @@ rsp sp inp 500
 rsn sn inn 500
 
 * filter
-xdut inp inn outp outn vctr ibias q0 q1 q2 vdd 0 hacif
+xdut inp inn outp outn vctr ibias q0 q1 q2 calen r1clk r2clk vdd 0 hacif
 .include nodeset.inc

@@ -3,7 +3,8 @@ HACIF design review
 
 The plan was reviewed before design by reading and arithmetic, and the plan was fixed. A
 second reading added the cases R10 to R12, a reading of the landed benches R13 to R17, and the
-first corner runs R18 to R20; R21 and R22 came with the time step and the layout. Each row names the failing case, its severity, the
+first corner runs R18 to R20; R21 and R22 came with the time step and the layout. The self-tuning
+plan was reviewed the same way (T1 to T5). Each row names the failing case, its severity, the
 fix, and the bench, row or run that covers it. "Pending" rows are listed in ``signoff/pending``.
 
 .. list-table::
@@ -234,3 +235,54 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - ``signoff/gm_main.toml`` (DRC, LVS, extraction, ``gm_cell`` on the extracted cell, the
        planted LVS fault); every row of ``signoff/hacif.toml`` with gm_main extracted in every
        instance.
+   * - T1
+     - The oscillation amplitude moves the oscillation frequency: Gm's describing-function change
+       is 0.75 (a3/a1) A^2, so an unregulated swing of 60 to 150 mV a side moves it 0.09 to
+       1.3 MHz, and a target set at tt misses another corner by 0.5 to 1.2 MHz; one-edge counters
+       are +-1 count each.
+     - blocker
+     - ``calosc`` regulates the swing to 25 mV peak a side by a peak detector against a
+       current-density reference on its tail; ``sq`` limits from 15 mV; both edges counted.
+     - Rows ``osc_amplitude_lo``, ``osc_amplitude_hi`` and ``osc_offset`` on ``cal`` at every
+       corner, both crossings (``_slow_hot``, ``_fast_cold``) and the eight mismatch samples
+       (``_mismatch``); ``sq_duty`` and ``sq_edges`` on ``sq``.
+   * - T2
+     - A dead or late oscillator calibrates to a wrong code and still raises done: a symmetric
+       netlist has no differential seed in a noiseless transient, and a margin read at the
+       least-loss code leaves the lossy codes without oscillation.
+     - major
+     - Start-up margin at least 1.5 at code 0 and V_ctr 1.00 V; a one-sided kick from calen's
+       own edge inside ``calosc``; count checks before the first and after the last bit in the
+       logic.
+     - Row ``osc_margin`` on ``osc_margin`` (every corner); the ``cal`` transient starts from
+       the kick alone. The logic's count checks and their Icarus cases are not built yet
+       (``signoff/pending``).
+   * - T3
+     - gm_in left on in calibration lets a tone on the input pull resonator 1: a 50 mVpp tone at
+       80.47 MHz pulls the result 0.47 MHz low.
+     - major
+     - calen cuts both rails of gm_in, g12 and g21 (``src/gm_in.sp``, ``src/gm_cpl.sp``), and
+       their devices stay on the nodes.
+     - Row ``cal_centre_tone`` on ``cal_tone`` (a 50 mVpp differential tone at 80.5 MHz during
+       the calibration transient); planted fault ``tests/faults/cpl_enable_tied_low.patch``
+       (the coupling cells left on) caught by the same row.
+   * - T4
+     - The held code drifts off centre (0.13 MHz/C at ss, 25 to 29 MHz/V of supply), and at
+       V_ctr 1.00 V the slow and hot crossing reaches only 82.1 MHz, 1.1 sigma of mismatch above
+       80 MHz.
+     - major
+     - The calibrated centre at both crossings; a 2-bit coarse capacitance step, DAC
+       coefficients that follow the filter and the datasheet's recalibration rule are not built
+       yet.
+     - Rows ``cal_centre_slow_hot`` and ``cal_centre_fast_cold`` (nominal sample). The drift
+       rows, the coarse step and the crossings over the mismatch run are listed in
+       ``signoff/pending``.
+   * - T5
+     - No CI deck runs the assembled loop, so a reversed code bus or an inverted calen passes
+       every row; two transients a case do not fit the CPU budget.
+     - major
+     - One cal-mode transient a case with a V_ctr step halfway (the short route); one assembled
+       ``hacif_tuned`` run with the logic through d_cosim.
+     - The short route in ``benches/cal.inc`` (rows ``cal_centre`` and the cases above); its CPU
+       in the README. The assembled run and its wiring fault are not built yet
+       (``signoff/pending``).

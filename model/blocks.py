@@ -9,9 +9,10 @@ import numpy as np
 
 from model import netlist
 
-# cells with a differential input and output; one-ports on one differential node
+# cells with a differential input and output; one-ports on one differential node (calosc and sq
+# are off in normal mode, so only their admittance counts)
 TWO_PORTS = ("gm_main", "gm_in", "gm_cpl")
-ONE_PORTS = ("negres", "cmfb")
+ONE_PORTS = ("negres", "cmfb", "calosc", "sq", "sq_load")
 # one-ports whose current is fitted by a cubic
 NONLINEAR = TWO_PORTS + ("negres",)
 # kit devices with no noise of their own at the node
@@ -70,9 +71,13 @@ def elements():
     return found
 
 
+# nets that sit low in normal mode: calen, and the resonator clocks of the limiting amplifiers
+LOW_NETS = re.compile(r"(^|\.)(calen|r[12]clk)$")
+
+
 def dc_of(net, point, vdd, code):
     """DC voltage of a net at an operating point printed by the filter bench."""
-    if net == "0":
+    if net == "0" or LOW_NETS.search(net):
         return 0.0
     if net == "vdd":
         return vdd
@@ -90,7 +95,7 @@ def held_name(net):
 
 # nets of each block with a source of their own, whose current is read: the differential
 # ports and the CMFB control net
-OWN_NETS = {"two_port": (0, 1, 2, 3, 6), "negres": (0, 1), "cmfb": (0, 1, 3)}
+OWN_NETS = {"two_port": (0, 1, 2, 3, 6), "negres": (0, 1), "cmfb": (0, 1, 3), "calosc": (0, 1), "sq": (0, 1), "sq_load": (0, 1)}
 # single tone for the common-mode current at twice the tone: 80 MHz, 40 mV peak differential,
 # 200 ns at most 100 ps a step, read over the last 100 ns
 TONE_FREQUENCY, TONE_AMPLITUDE, TONE_STOP, TONE_STEP, TONE_WINDOW = 80e6, 40e-3, 200e-9, 100e-12, 100e-9
@@ -390,6 +395,8 @@ def cm_results(folder, parts):
         elif element.cell == "negres":
             entry["cm_y"] = common("c", 0)[:, None, None]
             entry["k"] = (differential("kp", 0) - differential("km", 0)) / (2 * MIX_OFFSET)
+        elif element.cell != "cmfb":
+            entry["cm_y"] = common("c", 0)[:, None, None]
         else:
             columns = [[common(suffix, 0), port_current(ac, f"{key}{suffix}3")] for suffix in ("c", "cc")]
             entry["cm_y"] = np.array(columns).transpose(2, 1, 0)

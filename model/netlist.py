@@ -6,7 +6,7 @@ import re
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # the IP's leaf cells: signoff supplies them in $SIGNOFF_NETLIST, so their files are not inlined
-LEAF_CELLS = ("gm_main", "gm_in", "gm_cpl", "cmfb", "negres", "bias", "gmcell")
+LEAF_CELLS = ("gm_main", "gm_in", "gm_cpl", "cmfb", "negres", "bias", "calosc", "sq", "sq_load", "gmcell", "sq_front")
 
 # differential nodes of the filter, by their nets in hacif_core
 NODES = {

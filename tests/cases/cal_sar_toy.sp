@@ -1,0 +1,44 @@
+* calibration SAR toy: a linear DAC from 0.3 V in 1 mV steps, two oscillator lines
+.param lsb=1m
+vds0 ds0 0 0
+vds1 ds1 0 0
+vds2 ds2 0 0
+vds3 ds3 0 0
+vds4 ds4 0 0
+vds5 ds5 0 0
+vds6 ds6 0 0
+vds7 ds7 0 0
+vds8 ds8 0 0
+vds9 ds9 0 0
+bdac dacout 0 v = 0.3 + {lsb}*(v(ds0) + 2*v(ds1) + 4*v(ds2) + 8*v(ds3) + 16*v(ds4) + 32*v(ds5) + 64*v(ds6) + 128*v(ds7) + 256*v(ds8) + 512*v(ds9))
+rload dacout 0 1meg
+.control
+let cal_va = 0.5
+let f1a = 70e6
+let f2a = 70e6
+let cal_s1 = 100e6
+let cal_s2 = 100e6
+let cal_window = 10e-6
+let cal_target = 3200
+let cal_code = 0
+let cal_bit = 0
+let cal_trial = 0
+let cal_rest = 0
+let cal_b0 = 0
+let cal_b1 = 0
+let cal_b2 = 0
+let cal_b3 = 0
+let cal_b4 = 0
+let cal_b5 = 0
+let cal_b6 = 0
+let cal_b7 = 0
+let cal_b8 = 0
+let cal_b9 = 0
+let cal_v = 0
+let cal_n1 = 0
+let cal_n2 = 0
+let cal_vctr_v = 0
+.include ../../benches/cal_sar.inc
+print cal_code cal_vctr_v
+.endc
+.end

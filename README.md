@@ -13,6 +13,13 @@ the filter's own operating point, gives IM3 against tone amplitude, the tuning c
 noise density, and agrees with the transistors at the typical two-tone point. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
+The filter carries the analog half of its self-tuning against a reference clock: with `calen`
+high, the input and coupling cells are cut, an oscillator cell at every resonator node turns
+each resonator into an oscillator at its own frequency, and a limiting amplifier on each
+resonator gives a clock (r1clk, r2clk) for the tuning logic to count. A 10-bit DAC (`vdac`) sets
+V_ctr from the logic's code. The tuning logic itself (`tune_ctrl`) and the top level that holds
+it are not built yet (`signoff/pending`).
+
 ```
           AC coupling                resonator 1                   resonator 2
  inp ──┤├──┬──► gm_in ──────► a1 ◄── gA (main) ── b1     a2 ◄── gA (main) ── b2
@@ -20,7 +27,10 @@ noise density, and agrees with the transistors at the typical two-tone point. Th
                                 ├──── gm_cpl (g12) ───────►│──────────────────► outp, outn (0.5 pF each)
                     0.5 pF dummy│◄─── gm_cpl (g21, crossed)┤
                           negres + cmfb at a1, b1    negres + cmfb at a2, b2
+                          calosc at a1, b1           calosc at a2, b2
+          r1clk ◄── sq ◄── a1   (sq input stage on b1)   r2clk ◄── sq ◄── a2   (on b2)
  vctr ──► every gm cell    ibias ──► bias ──► vbp, vbn, vcm    q0 q1 q2 ──► every negres
+ calen ──► gm_in, g12, g21 cut; calosc and sq on        code[9:0] ──► vdac ──► V_ctr (beside)
 ```
 
 ## Results
@@ -109,20 +119,39 @@ on the pending list.
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the filter's AC bench at typical, prints its figures and plots `build/ac_tt.png` |
-| `make test` | what CI runs: the pytest cases, the layout, `signoff run` whole on every configuration in `signoff/`, then `signoff/pending` |
+| `make sim` | installs the Python packages if any is missing, runs the filter's AC bench at typical, prints its figures and plots `build/ac_tt.png` |
+| `make test` | what CI runs: the same set-up, the pytest cases, the layout, `signoff run` whole on every configuration in `signoff/`, then `signoff/pending` |
 
-`.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`. Other targets:
+Both commands start with `make setup`, which installs `requirements.txt` with the Python that
+runs them (a virtual environment's too) when one of the packages is missing. `.ci/run` checks
+the tools and runs `make test`. Other targets:
 `make layout` writes `build/gds/gm_main.gds`, `make crossings` runs the crossings and writes
 `doc/crossings.md`, `make gmid` writes gm/ID tables of the kit's devices to `build/gmid/`,
 `make plots` renews the committed plots of this page (`doc/plots/gm_gpp.png`, `ac_tt.png`,
 `gm_main_layout.png`) from fresh typical runs, and `make datasheet` writes `doc/datasheet.md` and its plots from
 the finished run in `build/signoff/hacif` (`tools/datasheet.py`; `COMMIT=` names the run's commit).
 
+## Calibration
+
+A calibration turns the two resonators into oscillators and sets V_ctr so that their mean
+frequency meets a target count against the reference clock; the code is then held in normal
+operation. The analog blocks are built: `calosc` at every resonator node (a cross-coupled pair
+whose tail a peak detector regulates to 25 mV peak a side, with a one-sided kick at calen's
+edge), `sq` on a1 and a2 (a limiting amplifier to a CMOS clock), the cut of gm_in, g12 and g21
+(both supply rails switched, the devices left on the nodes) and `vdac` (an R-2R ladder on rhigh
+with binary-weighted switches, 0.27 vdd to 0.95 vdd). The tuning logic counts both edges of each
+clock over 200 cycles of a 20 MHz reference and keeps a SAR bit while the sum of the counts is
+below the target, 3184 counts (`benches/cal_target.inc`), which absorbs the oscillation's offset
+from the normal-mode centre measured at tt. CI takes a short route (`benches/cal.inc`,
+`doc/notes/calibration.md`): the bench's own search, one calibration transient with a V_ctr step
+halfway, the SAR on the two oscillators' lines through the DAC's own transfer, and an AC run in
+normal mode at the selected code.
+
 ## Logic
 
-The IP holds no logic: the trim code is three static pins, and every signal path is analog. A
-logic bench, its OpenROAD flow and a planted logic fault therefore do not apply.
+The tuning logic (`tune_ctrl`, SystemVerilog), its bench, reset test, OpenROAD flow and planted
+fault are not built yet; they stand in `signoff/pending`. Until then the IP runs in manual mode:
+V_ctr comes from the vctr pin, calen is tied low, and the trim code is three static pins.
 
 ## Pins
 
@@ -133,15 +162,17 @@ logic bench, its OpenROAD flow and a planted logic fault therefore do not apply.
 | vctr | tuning voltage, 0.40 to 1.00 V, driven through 10 kOhm |
 | ibias | 50 uA into the pin |
 | q0, q1, q2 | static Q-trim code, 0 or vdd; code = 4 q2 + 2 q1 + q0 |
+| calen | calibration: high cuts gm_in, g12 and g21 and starts the oscillators and clocks; low (manual mode) for every filter figure |
+| r1clk, r2clk | resonator clocks in calibration (CMOS, for 20 fF of logic input), low otherwise |
 | vdd, vss | 1.08 to 1.32 V supply, 0 to 80 C |
 
 ## Sources
 
 | path | contents |
 |---|---|
-| `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, and the levels `resonator` and `hacif` |
+| `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, `calosc`, `sq` (with its input stage `sq_front` and the b nodes' copy `sq_load`), `vdac`, and the levels `resonator` and `hacif` |
 | `layout/` | `gm_main.py`, the gdstk script that draws gm_main |
-| `benches/` | plain ngspice decks, one a bench; `tune.inc` is the centring and trim search |
+| `benches/` | plain ngspice decks, one a bench; `tune.inc` is the centring and trim search, `cal.inc` and `cal_sar.inc` the calibration's short route, `cal_target.inc` the target count |
 | `model/` | the filter model: `hacif_model.py` (the node equations, cubic fits, common-mode beat and noise), `blocks.py` (the block benches), `netlist.py` (the filter's topology read from `src/`), `bench.py` and `filter.sp` (the `model` bench) |
 | `measure/` | the two-tone IM3 extractor that the im3 and gm_im3 benches call, the closed resonator's IM3, and the check-tone gain of the held-V_ctr latch benches |
 | `signoff/` | `hacif.limits.toml` (the locked rows, an exact copy), `hacif.toml` (cells, benches, project rows, faults), `gm_main.toml` (the drawn cell), `pending` |

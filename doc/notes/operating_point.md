@@ -84,3 +84,31 @@ fallback and no stepping in ac at tt (33 CPU seconds against about 40), cmfb at 
 (29 and 13 CPU seconds), trim and noise at tt and startup at ss_cold. ac at ff_hot and 0 C still
 falls back twice in its search (its guess follows the supply, and that run is 80 C off the
 ff_hot fit); it is the one run known to need the fallback.
+
+## Failure: the calibration blocks' inner nets
+With `calosc` at every node and `sq` on a1 and a2 (all off, calen low), Newton from the guess
+failed in every operating point of the startup bench at tt, source stepping took over each time
+and three times fell back to the transient operating point: the bench took 8.9 CPU minutes
+against 1.7 before (`signoff sim signoff/hacif.toml startup --corner tt`). While off, several
+inner nets of the two blocks (the limiter's tail and converter nodes, the oscillator's pair
+source and tail) connect only to devices that are off, so only leakage sets their voltage and
+the Jacobian is close to singular there. A first fix, `rshunt=1e12` (1 TOhm from every node to
+ground) in `[spice] options`, brought startup at tt to 2.6 CPU minutes with one source stepping,
+but at ss_cold every operating point still fell back to the transient one (the whole run's ac,
+cmfb, kick, noise, tran and startup decks there), and it also made gm_im3, which holds none of
+these blocks, step 12 to 19 times a run. `.option rshunt=1e9` in the filter benches alone
+cleared ss_cold but not tt, where every operating point stepped again. Fix: node guesses for the
+blocks' inner nets in manual mode (`benches/nodeset_cal.inc`, written by `tools/nodeset_cal.py`
+from the cal bench's operating point at tt, each near-rail net following the supply) together
+with `.option rshunt=1e8` (100 MOhm from every node to ground), both in `benches/nodeset.inc`
+and the cmfb bench. ac then ran without stepping at tt, ss_cold and ff_hot and at most twice at
+the crossings, and ac over the eight mismatch samples at tt stepped at most once a run (one
+transient fallback in eight). A resonator node sees 10 nS against about 60 uS of its own loss,
+and the 100 MOhm adds 0.1 nV/rtHz at a node of 8 kOhm, against about 100 nV/rtHz at the input.
+
+The cal-mode operating point with the oscillators on cannot be found by either stepping: it is
+the oscillator's unstable equilibrium, with each amplitude loop's integrator at its rail.
+`benches/osc_margin.sp` therefore takes the resonator's loss with its cells off and the cells'
+conductance from a cell on a bench node, whose operating point the transient fallback finds
+(the node held by sources cannot oscillate). The calibration transient itself starts from the
+normal-mode operating point and raises calen inside the run.
