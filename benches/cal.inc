@@ -39,7 +39,9 @@ rsn sn inn 500
 
 * filter
 xdut inp inn outp outn vctr ibias q0 q1 q2 calen r1clk r2clk vdd 0 hacif
-.include nodeset.inc
+* the filter's own guesses only: with the calibration blocks' guesses and 100 MOhm to ground the
+* oscillators did not start at ss_cold and missed edges at tt (doc/notes/operating_point.md)
+.include nodeset_filter.inc
 
 * V_ctr DAC on its own output, bits at the logic's levels behind 1 kOhm
 vds0 ds0 0 0

@@ -112,3 +112,12 @@ the oscillator's unstable equilibrium, with each amplitude loop's integrator at 
 conductance from a cell on a bench node, whose operating point the transient fallback finds
 (the node held by sources cannot oscillate). The calibration transient itself starts from the
 normal-mode operating point and raises calen inside the run.
+
+## Failure: the calibration transient with those guesses
+With the guesses and 100 MOhm above in the cal bench too, the oscillators did not start at
+ss_cold (0.004 mV a side at 1 us) and the clocks missed edges between 0.76 and 0.89 us at tt,
+while the same bench had started and settled at tt before them. The cause was not traced: the
+cal bench with the filter's own guesses alone (`benches/nodeset_filter.inc`) started and settled
+at tt, ss_cold and both temperatures of each. Fix: the cal and cal_tone benches include only
+the filter's guesses; the other filter benches keep the calibration blocks' guesses and the
+100 MOhm (`benches/nodeset.inc`).
