@@ -68,3 +68,29 @@ The first cut also ran the transient at reltol 1e-4 over 1.3 us, 8.5 CPU minutes
 At reltol 1e-3 for the transient alone the frequencies moved by 8 to 9 kHz (78.905 against
 78.897 MHz and 78.834 against 78.843 MHz in the first window at tt), well within the count's
 25 kHz.
+
+## Failure: the transient stopped at ff_hot and 0 C
+
+After the cut to the filter's own operating-point guesses, the cal transient at ff_hot and 0 C
+(the fast and cold crossing) stopped at 0.501 us with "timestep too small", naming node ibias,
+at reltol 1e-3 and a 100 ps step with ngspice's default sparse solver. gmin 1e-11 did not
+change it, and a 1 GOhm rshunt on every node stopped it earlier. Three runs of that case
+(`signoff sim signoff/hacif.toml cal --corner ff_hot --at temp=0`, schematic blocks and gm_main
+extracted, one ngspice thread each, sharing the machine with four other runs) went through:
+
+| change for the transient | CPU time | cal_centre | osc_offset | code |
+|---|---|---|---|---|
+| reltol 1e-4 | 663 s | 0.245 MHz | -0.343 MHz | 102 |
+| 50 ps step | 578 s | 0.245 MHz | -0.308 MHz | 102 |
+| KLU, 100 ps step, reltol 1e-3 | 330 s | 0.245 MHz | -0.357 MHz | 102 |
+
+Fix: every run of `signoff/hacif.toml` uses KLU (its `[spice]` options); the cal transient's step
+and reltol stay. The other filter benches ran faster with it and gave the same rows, at tt in
+runs side by side: im3 184 against 128 CPU seconds (IM3 -50.51 dBc both, the tone-gain check
+0.20 against 0.28 dB), startup_latch 347 against 288 s, tran 410 against 333 s, gm_im3 (one cell)
+125 against 123 s (-82.36 dBc both). At
+tt KLU gave code 333 where the sparse solver gave 334 (cal_centre 0.051 against 0.034 MHz,
+osc_offset -0.012 against -0.020 MHz), so the target's count stays the nearest. The step
+itself moves the oscillators' frequencies: at tt with KLU a 50 ps step moved osc_offset from
+-0.012 to +0.031 MHz. The target is set with the bench's own step, so what reaches the rows is
+the change of that error between corners, not the error itself.
