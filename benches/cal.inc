@@ -124,14 +124,17 @@ let osc_slope_mhz_v = 0
 * amplitude loop has settled after its start (at tt it overshoots to 120 mV and dips to 3 mV by
 * 0.4 us, where the limiter's edges are not a clock), and from 0.95 us. reltol 1e-3 for this run
 * alone: the clock edges set the step, and it moved the frequencies by about 10 kHz against
-* 1e-4 at tt (doc/notes/calibration.md)
+* 1e-4 at tt (doc/notes/calibration.md). The KLU solver for this run alone: with the sparse
+* solver it stopped at ff_hot and 0 C ("timestep too small"); the operating points before and
+* after stay with the sparse solver, which finds the filter's state where KLU fell back to a
+* transient operating point and found another
 let cal_va = tune_v - 0.02
 let cal_vb = tune_v + 0.02
 alter @vctl[pwl] = [ 0 $&cal_va 0.84u $&cal_va 0.85u $&cal_vb ]
 alter @vcals[pwl] = [ 0 0 20n 0 20.1n $&vdd_v ]
-option reltol=1e-3
+option reltol=1e-3 klu
 tran 100p 1.04u 0 100p
-option reltol=1e-4
+option reltol=1e-4 sparse
 meas tran r1a0 when v(r1clk)=$&cal_half rise=1 td=0.76u
 meas tran r1a1 when v(r1clk)=$&cal_half rise=6 td=0.76u
 meas tran r2a0 when v(r2clk)=$&cal_half rise=1 td=0.76u

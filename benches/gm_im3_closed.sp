@@ -29,9 +29,9 @@ rsn sn inn 500
 * resonator 1 of the filter: gm_in and g21 drive node a, g12 reads it, the 0.5 pF dummy and
 * wire loads; g21's inputs and g12's outputs held at vcm
 xr1 ap an bp bn cma cma cmb cmb vctr vbp vbn vcm q0 q1 q2 vdd 0 resonator
-xgin inp inn ap an vctr vbp cma vdd 0 gm_in
-xg21 cmh cmh ap an vctr vbp cma vdd 0 gm_cpl
-xg12 ap an h12p h12n vctr vbp vbp vdd 0 gm_cpl
+xgin inp inn ap an vctr vbp cma vdd 0 0 gm_in
+xg21 cmh cmh ap an vctr vbp cma vdd 0 0 gm_cpl
+xg12 ap an h12p h12n vctr vbp vbp vdd 0 0 gm_cpl
 vh12p h12p cmh 0
 vh12n h12n cmh 0
 xcdp 0 ap 0 0 sg13_lv_nmos w=43u l=1u ng=20

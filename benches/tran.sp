@@ -19,8 +19,9 @@ xdut inp inn outp outn vctr ibias q0 q1 q2 calen r1clk r2clk vdd 0 hacif
 save v(outp) v(outn) v(sp) v(sn)
 .include tune.inc
 
-* power up from zero at the found V_ctr and code, then the tone
-tran 100p 2.8u 0 100p uic
+* power up from zero at the found V_ctr and code, then the tone; 200 ps as the two-tone benches
+* (doc/notes/time_step.md)
+tran 200p 2.8u 0 200p uic
 let vo = v(outp) - v(outn)
 let vi = v(sp) - v(sn)
 meas tran vo_pp pp vo from=2.4u to=2.8u

@@ -245,7 +245,10 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        current-density reference on its tail; ``sq`` limits from 15 mV; both edges counted.
      - Rows ``osc_amplitude_lo``, ``osc_amplitude_hi`` and ``osc_offset`` on ``cal`` at every
        corner, both crossings (``_slow_hot``, ``_fast_cold``) and the eight mismatch samples
-       (``_mismatch``); ``sq_duty`` and ``sq_edges`` on ``sq``.
+       (``_mismatch``); ``sq_duty`` and ``sq_edges`` on ``sq``. ``osc_offset`` at ff_hot and at
+       the fast and cold crossing, and ``osc_amplitude_hi_mismatch``, are missed and stand in
+       ``signoff/pending`` with their figures (``doc/notes/calibration.md``,
+       ``doc/notes/calosc.md``).
    * - T2
      - A dead or late oscillator calibrates to a wrong code and still raises done: a symmetric
        netlist has no differential seed in a noiseless transient, and a margin read at the

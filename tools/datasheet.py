@@ -525,7 +525,10 @@ def write(run, output, plots, display):
         "It is a fourth-order Gm-C filter of two gyrator-C resonators coupled by a negative transconductance. "
         "You tune its centre with V_ctr and set its Q with a 3-bit trim code. Each transconductor has two "
         "pseudo-differential wings whose G''m have opposite signs, so that their third-order terms cancel at "
-        f"the output.{current}",
+        f"the output.{current} With calen high (calibration) the input and coupling cells are cut, each "
+        "resonator oscillates at its own frequency and gives a clock (r1clk, r2clk), and a 10-bit DAC sets V_ctr "
+        "from a code; the tuning logic that counts the clocks and chooses the code is not part of this release, "
+        "so every filter figure below is taken in manual mode (calen low) except those of the cal and cal_tone benches, which run one calibration transient each.",
         "",
         "## Pins",
         "",

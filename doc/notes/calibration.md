@@ -82,15 +82,55 @@ extracted, one ngspice thread each, sharing the machine with four other runs) we
 |---|---|---|---|---|
 | reltol 1e-4 | 663 s | 0.245 MHz | -0.343 MHz | 102 |
 | 50 ps step | 578 s | 0.245 MHz | -0.308 MHz | 102 |
-| KLU, 100 ps step, reltol 1e-3 | 330 s | 0.245 MHz | -0.357 MHz | 102 |
+| KLU for the whole deck, 100 ps step, reltol 1e-3 | 330 s | 0.245 MHz | -0.357 MHz | 102 |
 
-Fix: every run of `signoff/hacif.toml` uses KLU (its `[spice]` options); the cal transient's step
-and reltol stay. The other filter benches ran faster with it and gave the same rows, at tt in
-runs side by side: im3 184 against 128 CPU seconds (IM3 -50.51 dBc both, the tone-gain check
-0.20 against 0.28 dB), startup_latch 347 against 288 s, tran 410 against 333 s, gm_im3 (one cell)
-125 against 123 s (-82.36 dBc both). At
-tt KLU gave code 333 where the sparse solver gave 334 (cal_centre 0.051 against 0.034 MHz,
-osc_offset -0.012 against -0.020 MHz), so the target's count stays the nearest. The step
+Fix: the cal transient alone runs with the KLU solver (`option klu` before it and `option
+sparse` after it in `benches/cal.inc`); its step and reltol stay. With KLU for the whole deck,
+ff, 0 C went through, but over the mismatch samples the search's operating points failed Newton
+and source stepping and fell back to a transient operating point, which found another DC state
+of the filter: at tt sample 7 each AC run of the search after such a fallback read a centre near
+89 MHz, far from the runs before and after it, and the AC at the selected code read 77.8
+MHz, a calibrated centre 2.18 MHz off (clean-clone CI run
+of commit 6ab6a0a, which also used KLU in every filter bench: there gm_im3 at tt sample 2 and
+osc_margin at two corners lost their operating point, and noise and the model's block benches
+stopped, since ngspice has no noise analysis with KLU). With KLU for the transient only, ff,
+0 C took 300 CPU seconds and gave the same figures as the whole deck on KLU (code 102,
+cal_centre 0.245 MHz, osc_offset -0.357 MHz), with no transient operating point. At
+tt the whole deck on KLU gave code 333 where the sparse solver gave 334 (cal_centre 0.051
+against 0.034 MHz, osc_offset -0.012 against -0.020 MHz), so the target's count stays the
+nearest. The step
 itself moves the oscillators' frequencies: at tt with KLU a 50 ps step moved osc_offset from
 -0.012 to +0.031 MHz. The target is set with the bench's own step, so what reaches the rows is
 the change of that error between corners, not the error itself.
+
+## Open: osc_offset at fast process
+
+The oscillation's offset from the normal-mode centre is not one constant over the corners. At
+80 MHz it is -0.40 MHz at tt (the offset the target absorbs), about -0.77 MHz at ff_hot and
+about -0.21 MHz at ss_cold and 80 C, so `osc_offset` misses -0.2 MHz at ff_hot and at ff, 0 C
+(figures in `signoff/pending` and the README's results). The calibrated centre still meets its
+0.3 MHz there, only because the SAR keeps the largest code whose count is below the target,
+which leaves the oscillation up to one code step (about 0.07 MHz at ff_hot) below it.
+
+At one corner the offset changes little with V_ctr. With the bench's V_ctr forced and the mean
+of the four clock readings taken against the centre of an AC run at the same V_ctr (tt, sparse
+solver, scratch copies of the benches of commit 4e0a91b):
+
+| V_ctr | centre | oscillation less centre |
+|---|---|---|
+| 0.50 V | 68.53 MHz | -0.443 MHz (-0.65 %) |
+| 0.59 V | 80.00 MHz | -0.42 MHz (-0.52 %) |
+| 0.75 V | 92.30 MHz | -0.372 MHz (-0.40 %) |
+| 0.97 V | 101.53 MHz | -0.353 MHz (-0.35 %) |
+
+So the spread over the corners comes from process and temperature, not from where V_ctr sits.
+The oscillator cells' own pull on one resonator (on at amplitude against off) spans only -0.17
+to +0.02 MHz over five conditions (`doc/notes/calosc.md`); the rest lies in what changes between
+the modes: the cut cells gm_in, g12 and g21 (on in normal mode, off in calibration) and the
+coupled response's centre against the mean of its resonators. The parts are not separated yet.
+
+Attempt 1 (the a and b cells of each resonator sharing the integrator output h, so that the two
+tails follow one drive): ff_hot -0.289 MHz (from -0.366), tt +0.032 MHz, the same codes, with
+amplitudes 29.7 to 32.4 mV at ff_hot and 23.9 to 25.9 mV at tt. It was not kept: each cell's
+integrator input c still needs its own current balance, and the cells sharing c as well failed
+over the mismatch samples (`doc/notes/calosc.md`).

@@ -173,3 +173,39 @@ The cell has 43 devices.
   `benches/cal.inc` (amplitude, frequency against the centre) and `benches/osc_margin.sp`
   (margin, with the resonator's loss taken with its cells off and one cell on a bench node, so
   that no operating point has to hold an oscillator at its unstable equilibrium).
+
+## Open: amplitude over the mismatch samples
+
+The cal bench over the eight fixed-seed samples at tt (sparse solver, the benches of commit
+4e0a91b, `signoff sim signoff/hacif.toml cal --corner tt --samples 8`) gave these peak
+amplitudes a side in the second window, in mV:
+
+| sample | a1 | b1 | a2 | b2 |
+|---|---|---|---|---|
+| nominal | 24.9 | 27.0 | 24.9 | 27.0 |
+| 1 | 28.3 | 30.7 | 41.8 | 44.8 |
+| 3 | 26.0 | 28.2 | 33.6 | 36.5 |
+| 5 | 22.8 | 24.8 | 17.8 | 19.6 |
+| 6 | 37.5 | 40.1 | 28.0 | 30.1 |
+
+Three samples pass 35 mV (row `osc_amplitude_hi_mismatch`). Within a resonator b stays 8 %
+above a in every sample; between resonators the amplitude moves by up to 60 %. Cause: the
+detector balances the reference at I0(A / n UT) = 1.125, that is A / n UT = 0.74, where the
+log of the detector's current grows only 0.37 per unit of A / n UT. An offset of 1 mV between
+detector and reference (or 3 % between the mirrors) moves the amplitude by about 10 %, and the
+detector fingers (0.5 um by 0.25 um, 1.5 um2 a side) have offsets of a few mV.
+
+Attempts, each on resonator 1 alone (`benches/osc.sp`, one transient at code 3 and V_ctr
+0.70 V, amplitude of a1 from 1.1 to 1.5 us, tt, the eight samples; scratch copies of the cell):
+
+| attempt | nominal | samples | what it showed |
+|---|---|---|---|
+| the two cells of a resonator share c and h (one loop sets both tails from both detectors), detector, reference and mirrors at four times the area (L 0.5 um and L 4 um) | 28.7 to 30.7 mV from 1.1 to 1.4 us, after swings from 2 to 65 mV | not run | the larger mirror gates put a pole at the detector's drain near the loop's crossover: the loop rang until about 1 us (in the filter at tt the second window read 5.5 to 9 mV, at ff, 0 C 56 to 62 mV) |
+| shared c and h, sizes as drawn here | 23.9 mV, settled by 0.3 us (the cell's own loops took 0.7 us) | 8.3 to 33.6 mV; sample 5 did not oscillate | one loop on a ratio of 1.125 stops the oscillator once the offset passes 12 %; with a loop in each cell the other cell kept the resonator going |
+| shared c and h, detector and reference at four times the area, mirrors as drawn | not run | 12.3 to 29.0 mV; sample 5 took 1.48 us to start | better matched, still 50 % low in one sample |
+
+The same run showed why the two cells of a resonator pull against each other with a loop each:
+with a loop in each cell and the larger detector and mirrors, the b cell's tail drive fell to vss while the
+a cell's regulated. The cell stays as it is until a detector with more gain at 25 mV (a
+preamplifier before the detector, or the detector's reference taken at a larger ratio from an
+amplified swing) holds the amplitude; the row stands in `signoff/pending` with its figure.

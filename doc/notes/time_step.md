@@ -15,5 +15,11 @@ and maximum step changed (commit d82a8cc, 2026-12-23).
 
 The 200 ps step stays within 0.2 dB of the 50 ps record at every corner and at both tone levels,
 so the two-tone benches run at 200 ps (62 points in an 80 MHz period). The 100 ps run at tt took
-129 s. The other transients keep their own steps: tran and kick 100 ps, the start-up benches
-200 ps.
+129 s. The other transients keep their own steps: kick 100 ps, the start-up benches 200 ps.
+
+The tran bench (rows function and function_tt) moved from 100 ps to 200 ps after the calibration
+blocks joined the filter: at tt its gain read 1.765 dB at 100 ps and 1.715 dB at 200 ps (0.05 dB,
+against a window of 0 to 6 dB), and the run took 333 against 182 CPU seconds (one `signoff sim`
+run each of the tran bench at tt with the KLU solver, extracted gm_main, other blocks schematic, only the `tran`
+line changed, 2026-12-24). kick stays at 100 ps: its rows measure a ring-down, which the
+integration's own damping at a longer step would make look faster.
