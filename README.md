@@ -37,63 +37,93 @@ it are not built yet (`signoff/pending`).
 
 Each row is taken after the bench's own V_ctr centring and Q-trim search, on the whole filter
 in transistors, with gm_main extracted from its layout in all four instances and the other blocks
-(gm_in, gm_cpl, cmfb, negres, bias) as schematics; the model row compares the Python model with
-the transistors at the same point. Every corner's figure is in the datasheet.
+(gm_in, gm_cpl, cmfb, negres, bias, calosc, sq, sq_load, vdac) as schematics; the model row
+compares the Python model with the transistors at the same point. Every corner's figure is in the
+datasheet.
 
 | row (specification) | limit | worst over tt, ss_cold, ff_hot | at | netlist | status |
 |---|---|---|---|---|---|
-| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 1.47 dB | tt | extracted gm_main | met |
-| the same at every corner | 0 to 6 dB | 1.47 dB (up to 1.93) | tt | extracted gm_main | met |
-| centre error after the V_ctr search | at most 0.4 MHz | 0.010 MHz | ss_cold | extracted gm_main | met |
-| gain at 80 MHz | 0 to 6 dB | 1.49 dB (up to 1.94) | tt | extracted gm_main | met |
-| ripple over 78 to 82 MHz | at most 1 dB | 0.72 dB | ss_cold | extracted gm_main | met |
-| rejection at 60 MHz | at least 24 dB | 32.7 dB | ff_hot | extracted gm_main | met |
-| rejection at 100 MHz | at least 24 dB | 28.5 dB | ff_hot | extracted gm_main | met |
-| IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -45.0 dBc | ss_cold | extracted gm_main | met |
-| IM3 over 8 fixed-seed mismatch samples | at most -40 dBc | -46.8 dBc | tt sample 3 | extracted gm_main | met |
-| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 115.85 nV/rtHz | ff_hot | extracted gm_main | met |
-| supply current, idle after power-up | at most 4.2 mA | 2.90 mA | tt | extracted gm_main | met |
-| node common mode 1 us after the supply ramp | at most 60 mV | 7.4 mV | ss_cold | extracted gm_main | met |
+| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 1.72 dB | tt | extracted gm_main | met |
+| the same at every corner | 0 to 6 dB | 1.72 dB (up to 2.22) | tt | extracted gm_main | met |
+| centre error after the V_ctr search | at most 0.4 MHz | 0.009 MHz | ff_hot | extracted gm_main | met |
+| gain at 80 MHz | 0 to 6 dB | 1.79 dB (up to 2.28) | tt | extracted gm_main | met |
+| ripple over 78 to 82 MHz | at most 1 dB | 0.66 dB | ss_cold | extracted gm_main | met |
+| rejection at 60 MHz | at least 24 dB | 33.5 dB | ff_hot | extracted gm_main | met |
+| rejection at 100 MHz | at least 24 dB | 29.2 dB | ff_hot | extracted gm_main | met |
+| IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -44.5 dBc | ss_cold | extracted gm_main | met |
+| IM3 over 8 fixed-seed mismatch samples | at most -40 dBc | -44.6 dBc | tt sample 2 | extracted gm_main | met |
+| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 114.5 nV/rtHz | ff_hot | extracted gm_main | met |
+| supply current, idle after power-up | at most 4.2 mA | 2.94 mA | tt | extracted gm_main | met |
+| node common mode 1 us after the supply ramp | at most 60 mV | 6.8 mV | ff_hot | extracted gm_main | met |
 | common-mode loop phase margin | at least 50 deg | 67.1 deg | ss_cold | extracted gm_main | met |
-| ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -29.4 dB | ss_cold | extracted gm_main | met |
-| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -76.9 dB | ss_cold | extracted gm_main | met |
-| model IM3 against the transistors, typical two-tone point | at most 3 dB | 0.55 dB (model -51.26, transistors -51.82 dBc) | tt | model | met |
-| stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.7 dBc (-39.9 at best) | ss_cold | extracted gm_main | missed |
-| stretch: noise at tt | at most 120 nV/rtHz | 104.7 nV/rtHz | tt | extracted gm_main | met |
+| ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -27.5 dB | ss_cold | extracted gm_main | met |
+| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -61.4 dB | ss_cold | extracted gm_main | met |
+| model IM3 against the transistors, typical two-tone point | at most 3 dB | 0.41 dB (model -50.10, transistors -50.51 dBc) | tt | model | met |
+| stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.2 dBc (-38.5 at best) | ss_cold | extracted gm_main | missed |
+| stretch: noise at tt | at most 120 nV/rtHz | 104.2 nV/rtHz | tt | extracted gm_main | met |
+
+Calibration rows of the project (`signoff/hacif.toml`), by the short route described under
+Calibration below; the calibrated centre is taken in normal mode, on the same netlists:
+
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| calibrated centre, tt, ss_cold, ff_hot (`cal_centre`) | at most 0.3 MHz | 0.291 MHz (0.051 at tt, 0.110 at ss_cold) | ff_hot | met |
+| the same, slow process at 80 C (`cal_centre_slow_hot`) | at most 0.3 MHz | 0.199 MHz | ss_cold, 80 C | met |
+| the same, fast process at 0 C (`cal_centre_fast_cold`) | at most 0.3 MHz | 0.245 MHz | ff_hot, 0 C | met |
+| the same over the eight mismatch samples (`cal_centre_mismatch`) | at most 0.3 MHz | 0.124 MHz | tt sample 3 | met |
+| the same with a 50 mVpp tone at 80.5 MHz on the input (`cal_centre_tone`) | at most 0.3 MHz | 0.051 MHz | tt | met |
+| oscillation amplitude, peak a side, corners and crossings | 15 to 35 mV | 21.1 to 34.0 mV | ss_cold, ff_hot | met |
+| the same over the mismatch samples (`osc_amplitude_lo/hi_mismatch`) | 15 to 35 mV | 17.8 to 48.7 mV | tt samples 5 and 8 | missed above 35 mV in four samples (pending) |
+| oscillation less normal-mode centre, less the target's offset (`osc_offset`) | -0.2 to 0.2 MHz | -0.368 MHz (-0.012 at tt, +0.114 at ss_cold) | ff_hot | missed (pending) |
+| the same at the crossings (`_slow_hot`, `_fast_cold`) | -0.2 to 0.2 MHz | +0.189 MHz; -0.357 MHz | ss_cold 80 C; ff_hot 0 C | met; missed (pending) |
+| the same over the mismatch samples (`osc_offset_mismatch`) | -0.2 to 0.2 MHz | -0.148 MHz | tt sample 5 | met |
+| start-up margin at code 0, V_ctr 1.00 V (`osc_margin`) | at least 1.5 | 2.17 | ss_cold | met |
+| vdac at code 0 and code 1023 | at most 0.40 V; at least 1.00 V | 0.359 V; 1.027 V | ff_hot; ss_cold | met |
+| vdac DNL, monotonic step, settling, supply | 0.5 LSB; 0.01 LSB; 2 us; 0.1 mA | 0.029 LSB; 0.971 LSB; 0.648 us; 0.049 mA | corners | met |
+| sq duty from 15 mV at 130 MHz, edges, off current | 40 to 60 %; +-0.5; 1 uA | 49.7 %; 0; 0.075 uA | corners | met |
+| ripple after the search over the mismatch samples (`ripple_mismatch`) | at most 1 dB | 1.13 dB | tt sample 4 | missed (pending) |
+| resonator match over the mismatch samples (`res_match_mismatch`) | at most 0.6 MHz | 1.68 MHz (four of eight above) | tt sample 4 | missed (pending) |
 
 The model (`model/`, `doc/notes/model.md`) is the filter's node equations with every admittance,
 DC curve and noise density taken from block benches at the filter's own operating point, cubic
 fits over each cell's two-tone peak, and the common-mode beat of the cells' square terms through
-the CMFB loops. Its gain and centre agree with the transistors' within 0.002 dB and 0.0003 MHz at
-every corner (rows `model_gain` and `model_centre`), its noise with the noise bench within 0.1 %,
-and its IM3 within 0.55, 2.77 and 1.97 dB at tt, ss_cold and ff_hot (only tt is a row).
+the CMFB loops. With the calibration blocks in the netlist its gain and centre agree with the
+transistors' within 0.18 dB and 0.016 MHz at every corner (rows `model_gain` and `model_centre`,
+limits 0.2 dB and 0.1 MHz; before those blocks, 0.001 dB and 0.0003 MHz), and its IM3 within
+0.41, 2.53 and 1.88 dB at tt, ss_cold and ff_hot (only tt is a row).
 
-Of the project's own rows (`signoff/hacif.toml`), two are open and listed in `signoff/pending`.
+Of the project's own rows (`signoff/hacif.toml`), seven are open and listed in `signoff/pending`.
 gm_main's own IM3 between two resonator nodes over the eight mismatch samples reaches -68.49 dBc
 at worst against the plan's -75 dBc (four samples miss it), while the same cell gives -82.36,
 -75.96 and -75.89 dBc at tt, ss_cold and ff_hot; the spread follows the bench's open
 low-frequency path at node b rather than the cell's null, and three recorded mends of the cell
 missed it (`doc/notes/cell_im3.md`). In the filter's closed resonator, referred to one cell,
-gm_main gives -79.43, -74.69 and -76.22 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75
-dBc by 0.3 dB (`doc/notes/cm_beat.md`). The filter's own IM3 rows are met at every corner and
-sample. The others are met, among them the closed-loop common-mode step overshoot (8.0 % at
-worst against 18 %, the second-order figure at the margin row's 50 degrees), the model's own IM3
-at tt (-51.26 dBc against -40, the row of the second planted circuit fault), the search error of
-every filter bench from two measured -3 dB edges (at most 0.010 MHz), the IM3 bench's tone gains
-against its small-signal gain (0.28 dB at worst) and the 80 MHz gain after a forced latch with
-V_ctr held at 0.40 V (0.68 dB at ss_cold, limit 1 dB). The three planted circuit faults (CMFB
-inputs swapped, CMFB zero resistor too long, gm_in's scale with its decimal point one place off)
-and the layout fault are each caught.
+gm_main gives -79.43, -74.69 and -76.25 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75
+dBc by 0.3 dB (`doc/notes/cm_beat.md`). The oscillation's offset from the normal-mode centre
+misses 0.2 MHz at fast process (`doc/notes/calibration.md`), the oscillators' amplitude passes
+35 mV in four mismatch samples (`doc/notes/calosc.md`), and ripple and resonator match over the
+mismatch samples wait for the drawn blocks' matching. The filter's own rows of the
+specification are met at every corner and sample, and the calibrated centre at every case. The
+others are met, among them the closed-loop common-mode step overshoot (7.8 % at worst against
+18 %), the model's own IM3 at tt (-50.10 dBc against -40, the row of the second planted circuit
+fault), the search error of every filter bench from two measured -3 dB edges (at most 0.009
+MHz), the IM3 bench's tone gains against its small-signal gain (0.30 dB at worst) and the 80 MHz
+gain after a forced latch with V_ctr held at 0.40 V (0.66 dB at ss_cold, limit 1 dB). The four
+planted circuit faults (CMFB inputs swapped, CMFB zero resistor too long, gm_in's scale with its
+decimal point one place off, the coupling cells' enable tied low so that they stay on in
+calibration) and the layout fault are each caught; the last circuit fault moves the calibrated
+centre with the input tone to 1.4 MHz off.
 
 All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
-clone of commit 4935666 with an empty HOME, 2026-12-23, whose own table is
+clone of commit 839fd2b with an empty HOME, 2026-12-24, whose own table is
 `build/signoff/hacif/spec/table.md`; `make datasheet` turns that run into `doc/datasheet.md`.
 signoff's table labels every row "on the schematic", the model's rows too; its notes and the
 netlists of that run show gm_main extracted in every instance (58 devices a cell) and list the
 other blocks as simulated from their SPICE, and the datasheet marks each figure from the run's
 own netlists. Each block's shortest bench and the filter's AC bench were also run once at the
 crossings of supply with process and temperature and of passives with transistors
-(`doc/crossings.md`, `make crossings`, on commit 6d80b01).
+(`doc/crossings.md`, `make crossings`, on commit 6d80b01, before the calibration blocks; those
+blocks are not in that table yet).
 
 Rows still open, and parts of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
@@ -133,19 +163,33 @@ the finished run in `build/signoff/hacif` (`tools/datasheet.py`; `COMMIT=` names
 
 ## Calibration
 
-A calibration turns the two resonators into oscillators and sets V_ctr so that their mean
-frequency meets a target count against the reference clock; the code is then held in normal
-operation. The analog blocks are built: `calosc` at every resonator node (a cross-coupled pair
-whose tail a peak detector regulates to 25 mV peak a side, with a one-sided kick at calen's
-edge), `sq` on a1 and a2 (a limiting amplifier to a CMOS clock), the cut of gm_in, g12 and g21
-(both supply rails switched, the devices left on the nodes) and `vdac` (an R-2R ladder on rhigh
-with binary-weighted switches, 0.27 vdd to 0.95 vdd). The tuning logic counts both edges of each
-clock over 200 cycles of a 20 MHz reference and keeps a SAR bit while the sum of the counts is
-below the target, 3184 counts (`benches/cal_target.inc`), which absorbs the oscillation's offset
-from the normal-mode centre measured at tt. CI takes a short route (`benches/cal.inc`,
-`doc/notes/calibration.md`): the bench's own search, one calibration transient with a V_ctr step
-halfway, the SAR on the two oscillators' lines through the DAC's own transfer, and an AC run in
-normal mode at the selected code.
+The filter's own mismatch moves its centre by about 1.9 MHz (one sigma) at a fixed V_ctr, so a
+replica oscillator or a fixed V_ctr cannot hold the 0.4 MHz of the specification: HACIF measures
+the filter itself. A calibration runs in four steps:
+
+1. calen high cuts both supply rails of gm_in, g12 and g21 (their devices stay on the nodes, so
+   the node capacitance changes little), and a `calosc` at each of the four resonator nodes
+   sustains each resonator's oscillation at its own frequency. Its cross-coupled pair's tail is
+   regulated by a peak detector against a reference device to 25 mV peak a side, and a one-sided
+   kick from calen's own edge starts it.
+2. `sq` on a1 and on a2 limits the oscillation to a CMOS clock (r1clk, r2clk); b1 and b2 carry a
+   copy of its input stage, so the four nodes carry one load in both modes.
+3. The tuning logic (not built yet) counts both edges of each clock over 200 cycles of the 20 MHz
+   reference (10 us; the sum of the two counts is 40 a MHz of the resonators' mean frequency) and
+   sets the ten bits of `vdac` from the top: a bit is kept while the sum is below the target,
+   3184 counts (`benches/cal_target.inc`, a mean of 79.600 MHz), which absorbs the oscillation's
+   offset from the normal-mode centre measured at tt.
+4. calen low returns the filter to normal mode at the code's V_ctr.
+
+`vdac` is an R-2R ladder on rhigh with binary-weighted switches, 0.27 vdd to 0.95 vdd. CI takes a
+short route (`benches/cal.inc`, `doc/notes/calibration.md`), since a whole calibration would take
+an estimated three hours of ngspice: the bench's own search, one calibration transient with a V_ctr step
+halfway (each clock read over five periods on each side of the step gives each oscillator's line),
+the SAR on the two lines through the DAC's own transfer, and an AC run in normal mode at the
+selected code. The results are in the second table under Results: the calibrated centre is met
+at every corner, crossing, mismatch sample and with a tone on the input, while the oscillation's
+offset from the centre (one constant cannot absorb it at fast process) and the oscillators'
+amplitude over mismatch are open.
 
 ## Logic
 
@@ -189,28 +233,43 @@ beside the plan's budget a run.
 
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
-| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.2 | 0.6 | 1.5 (gm_dc) |
-| gm_im3 | 3 and 8 mismatch samples | 2.1 | 24.7 | (within gm_dc's group) |
-| gm_im3_closed | 3 | 0.8 | 2.4 | |
-| ac | 3, and 2 at the temperature crossings | 0.4 | 1.5 | 1.5 |
-| trim | 3 | 0.7 | 1.1 | |
-| res_match | 3 | 0.2 | 0.6 | |
-| im3 | 3 and 8 mismatch samples | 1.6 | 17.5 | 4 |
-| im3_big | 3 | 1.5 | 4.0 | 4 |
-| noise | 3 | 0.4 | 0.6 | 1.5 |
-| tran | 3 | 4.1 | 11.9 | 4 |
-| startup | 3 | 1.7 | 4.6 | 3 |
-| startup_ibias_late, startup_vctr_late | 3 each | 2.4, 2.6 | 14.1 | 3 |
-| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 4.2 | 36.2 | 3 |
-| kick | 3 | 1.9 | 5.2 | 4 |
-| cmfb | 3 | 0.7 | 1.5 | 1.5 |
-| model | 3, and 1 under its planted fault | 4.3 | 11.7, and 5.8 minutes of wall time for the three faults | 5 |
+| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.2 | 0.5 | 1.5 (gm_dc) |
+| gm_im3 | 3 and 8 mismatch samples | 1.9 | 21.6 | (within gm_dc's group) |
+| gm_im3_closed | 3 | 0.8 | 2.3 | |
+| ac | 3, 2 at the temperature crossings and 8 mismatch samples | 1.1 | 25.5 (6.4 at ff_hot and 0 C) | 1.5 |
+| trim | 3 | 1.7 | 3.2 | |
+| res_match | 3 and 8 mismatch samples | 0.2 | 2.3 | |
+| im3 | 3 and 8 mismatch samples | 3.2 | 43.9 (9.6 at worst) | 4 |
+| im3_big | 3 | 3.9 | 10.0 | 4 |
+| noise | 3 | 1.2 | 2.4 | 1.5 |
+| tran | 3 | 3.9 | 10.5 | 4 |
+| startup | 3 | 3.5 | 9.3 | 3 |
+| startup_ibias_late, startup_vctr_late | 3 each | 3.5, 3.8 | 19.6 | 3 |
+| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 5.7 to 5.8 | 47.9 | 3 |
+| kick | 3 | 4.9 | 12.7 | 4 |
+| cmfb | 3 | 2.9 | 6.0 | 1.5 |
+| vdac, sq, osc_margin | 3 each | 0.2 to 0.3 | 2.8 | |
+| cal | 3, 2 at the crossings and 8 mismatch samples | 5.0 | 63.5 | |
+| cal_tone | 1 | 4.8 | 4.8 | |
+| model | 3 | 7.9 | 21.4 | 5 |
+| planted faults | cmfb_loop 3, cmfb 3, cal_tone 1, model 1 | | 21.6 | |
 
-The whole `.ci/run` took 25.6 minutes of wall time and 145.8 CPU minutes (user plus system) on
-a clean clone of commit 4935666 (the final run); earlier clean-clone runs took 23.8 minutes and
-137.3 CPU minutes on commit 83016af, and 32.7 minutes and 170.5 CPU minutes on commit ddf0ff5
-while two other simulations shared the machine. The budget is 200 CPU minutes and 35 minutes of
-wall time with the extracted cell: no run is over 5 minutes, and tran and the forced-latch
-benches are over their budgets a run. The two-tone benches run at a 200 ps step, checked against 50 ps
-(`doc/notes/time_step.md`), and operating points converge without ngspice's transient fallback
-in every run but ac at ff_hot and 0 C (`doc/notes/operating_point.md`).
+The whole `.ci/run` took 54.3 minutes of wall time and 324.9 CPU minutes (user plus system) on
+a clean clone of commit 839fd2b (the final run; two single benches ran beside it for its first
+ten minutes). That is over the budget of 200 CPU minutes: on a machine of 2 cores it would take
+about 165 minutes of wall time, over CI's 120. The earlier clean-clone run on commit 4935666,
+before the calibration blocks, took 145.8 CPU minutes. The calibration blocks add 266 devices
+(calosc 32, sq 50 and sq_load 19 transistors each) to the filter's 654, so every filter bench
+runs 1.4 to 2.6 times as long as in that run, with the blocks off (at tt startup_latch 5.7
+against 4.2 minutes, im3 3.2 against 1.6, kick 4.9 against 1.9), and the short route's cal
+runs add 68 minutes. Tried and not kept: KLU for every filter bench (17 to 30 % faster, but no
+noise analysis and operating points lost over the mismatch samples, `doc/notes/calibration.md`)
+and the start-up benches at 400 ps (the gain after a latch moved 0.56 dB,
+`doc/notes/time_step.md`); kept: tran at 200 ps (45 % less, 0.05 dB). The two-tone benches run
+at a 200 ps step, checked against 50 ps (`doc/notes/time_step.md`).
+Operating points fell back to ngspice's transient operating point in 15 runs of that CI run,
+which signoff notes: ac at ff_hot and 0 C and at samples 5, 7 and 8, im3 at samples 2, 5 and 7,
+cal at sample 4, res_match at samples 2, 4, 6, 7 and 8, and osc_margin at ss_cold and ff_hot
+(`doc/notes/operating_point.md`). The searches of the ac, im3 and cal runs among them still
+ended within 0.024 MHz of 80 MHz (each log's last search line); the states behind res_match and
+osc_margin were not checked further.

@@ -176,9 +176,9 @@ The cell has 43 devices.
 
 ## Open: amplitude over the mismatch samples
 
-The cal bench over the eight fixed-seed samples at tt (sparse solver, the benches of commit
-4e0a91b, `signoff sim signoff/hacif.toml cal --corner tt --samples 8`) gave these peak
-amplitudes a side in the second window, in mV:
+The cal bench over the eight fixed-seed samples at tt (clean-clone CI run of commit 839fd2b;
+samples 1 to 6 gave the same figures in `signoff sim signoff/hacif.toml cal --corner tt
+--samples 8` on commit 4e0a91b) gave these peak amplitudes a side in the second window, in mV:
 
 | sample | a1 | b1 | a2 | b2 |
 |---|---|---|---|---|
@@ -187,9 +187,11 @@ amplitudes a side in the second window, in mV:
 | 3 | 26.0 | 28.2 | 33.6 | 36.5 |
 | 5 | 22.8 | 24.8 | 17.8 | 19.6 |
 | 6 | 37.5 | 40.1 | 28.0 | 30.1 |
+| 8 | 44.7 | 48.7 | 33.0 | 35.6 |
 
-Three samples pass 35 mV (row `osc_amplitude_hi_mismatch`). Within a resonator b stays 8 %
-above a in every sample; between resonators the amplitude moves by up to 60 %. Cause: the
+Four samples pass 35 mV (row `osc_amplitude_hi_mismatch`, 48.7 mV at worst). Within a
+resonator b stays 8 % above a in every sample; between resonators the amplitude moves by up to
+60 %. Cause: the
 detector balances the reference at I0(A / n UT) = 1.125, that is A / n UT = 0.74, where the
 log of the detector's current grows only 0.37 per unit of A / n UT. An offset of 1 mV between
 detector and reference (or 3 % between the mirrors) moves the amplitude by about 10 %, and the

@@ -121,3 +121,15 @@ cal bench with the filter's own guesses alone (`benches/nodeset_filter.inc`) sta
 at tt, ss_cold and both temperatures of each. Fix: the cal and cal_tone benches include only
 the filter's guesses; the other filter benches keep the calibration blocks' guesses and the
 100 MOhm (`benches/nodeset.inc`).
+
+## Transient fallbacks with the calibration blocks in the filter
+
+With calosc, sq and sq_load in the netlist, the clean-clone CI run of commit 839fd2b (sparse
+solver) fell back to ngspice's transient operating point in 15 runs: ac at ff_hot and 0 C and at
+mismatch samples 5, 7 and 8, im3 at samples 2, 5 and 7, cal at sample 4, res_match at samples
+2, 4, 6, 7 and 8, and osc_margin at ss_cold and ff_hot. The searches of the ac, im3 and cal runs
+among them ended within 0.024 MHz of 80 MHz. With KLU in every filter bench (CI run of 6ab6a0a)
+the fallbacks found another DC state in the cal bench at sample 7 (`doc/notes/calibration.md`);
+with the sparse solver no such jump was seen in that run. The node guesses of
+`benches/nodeset.inc` do not yet cover the mismatch samples' spread; better guesses for the
+samples, and for the oscillator cells' operating point in osc_margin, are still to be tried.

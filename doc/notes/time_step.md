@@ -23,3 +23,9 @@ against a window of 0 to 6 dB), and the run took 333 against 182 CPU seconds (on
 run each of the tran bench at tt with the KLU solver, extracted gm_main, other blocks schematic, only the `tran`
 line changed, 2026-12-24). kick stays at 100 ps: its rows measure a ring-down, which the
 integration's own damping at a longer step would make look faster.
+
+The start-up benches were also run at 400 ps to save CPU, and stay at 200 ps: at tt
+startup_latch took 241 CPU seconds against 347 s at 200 ps, but its 80 MHz gain after the
+release (row latch_release_gain) fell from 1.71 to 1.15 dB, the integration's own damping at 31
+points a period; startup_vctr_late took 177 s and read 1.94 mV (one `signoff sim` run each at
+tt, sparse solver, 2026-12-24).
