@@ -43,7 +43,9 @@ xdut inp inn outp outn vctr ibias q0 q1 q2 calen r1clk r2clk vdd 0 hacif
 * oscillators did not start at ss_cold and missed edges at tt (doc/notes/operating_point.md)
 .include nodeset_filter.inc
 
-* V_ctr DAC on its own output, bits at the logic's levels behind 1 kOhm
+* V_ctr DAC on its own output, bits at the logic's levels behind 1 kOhm. The SAR reads only its
+* operating point, and the V_ctr net it would drive is gates and wire (no DC current), so the
+* output carries no load here; its settling into that net's capacitance is the vdac bench's
 vds0 ds0 0 0
 vds1 ds1 0 0
 vds2 ds2 0 0

@@ -11,7 +11,7 @@ xbias ibias vbp vbn vref vdd 0 bias
 ecm cm 0 vref 0 1
 vctr vctr 0 0.7
 
-* node cells, inputs at vcm
+* node cells, inputs at vcm; calen (the last port before the cell name) low: normal mode
 xmain cm cm outp outn vctr vbp fb vdd 0 gm_main
 xin cm cm outp outn vctr vbp fb vdd 0 0 gm_in
 xcpl cm cm outn outp vctr vbp fb vdd 0 0 gm_cpl

@@ -27,7 +27,8 @@ rsp sp inp 500
 rsn sn inn 500
 
 * resonator 1 of the filter: gm_in and g21 drive node a, g12 reads it, the 0.5 pF dummy and
-* wire loads; g21's inputs and g12's outputs held at vcm
+* wire loads; g21's inputs and g12's outputs held at vcm; calen low on gm_in and gm_cpl (normal
+* mode, as every manual-mode bench ties it)
 xr1 ap an bp bn cma cma cmb cmb vctr vbp vbn vcm q0 q1 q2 vdd 0 resonator
 xgin inp inn ap an vctr vbp cma vdd 0 0 gm_in
 xg21 cmh cmh ap an vctr vbp cma vdd 0 0 gm_cpl

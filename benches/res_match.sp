@@ -14,6 +14,7 @@ vq2 q2 0 0
 xbias ibias vbp vbn vcm vdd 0 bias
 ecm cmh 0 vcm 0 1
 
+* calen low on every gm_in and gm_cpl: normal mode, as every manual-mode bench ties it
 * resonator 1: gm_in and g21 drive a1, g12 reads it, the 0.5 pF dummy and wire loads
 xr1 a1p a1n b1p b1n cma1 cma1 cmb1 cmb1 vctr vbp vbn vcm q0 q1 q2 vdd 0 resonator
 xgin cmh cmh a1p a1n vctr vbp cma1 vdd 0 0 gm_in

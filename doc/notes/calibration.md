@@ -134,3 +134,14 @@ tails follow one drive): ff_hot -0.289 MHz (from -0.366), tt +0.032 MHz, the sam
 amplitudes 29.7 to 32.4 mV at ff_hot and 23.9 to 25.9 mV at tt. It was not kept: each cell's
 integrator input c still needs its own current balance, and the cells sharing c as well failed
 over the mismatch samples (`doc/notes/calosc.md`).
+
+## Failure: three block benches lost their rows
+
+When gm_in and gm_cpl gained their calen port (commit 61a1adc), res_match, gm_im3_closed and
+cmfb_loop still placed them with the old port list. ngspice stopped on "too few parameters for
+subcircuit type gm_in", so rows res_match, res_match_mismatch, cell_im3_closed,
+cell_im3_closed_corners and cmfb_alone_pm and _cm gave no value, and the planted fault with the
+CMFB inputs swapped could catch nothing (clean-clone CI run of 6ab6a0a, which failed on them).
+Fix: calen tied low in each of them, as in every manual-mode bench; in the run of 839fd2b they
+gave res_match 0.035 MHz at tt, cell_im3_closed -79.43 dBc and cmfb_alone_pm 62.5 deg at tt, and
+the fault is caught.
