@@ -43,6 +43,11 @@ xdr r x s vss sg13_lv_nmos w=13.5u l=0.25u ng=27
 * PMOS diodes: 2 um at L 2 um, equal, so that the detector and the reference see the same drain
 xpd dd dd u vdd sg13_lv_pmos w=2u l=2u ng=1
 xpr r r u vdd sg13_lv_pmos w=2u l=2u ng=1
+* Tie dd and r to the tap x when off, where the diodes above leave them to leakage. At the
+* node's common mode the detector's drain overlap loads the node as before; held at vdd it
+* took 0.2 fF a side off.
+xdx dd calb x vss sg13_lv_nmos w=0.3u l=0.13u
+xrx r calb x vss sg13_lv_nmos w=0.3u l=0.13u
 
 * current comparison at c
 * The detector current is mirrored into c and the reference current out of it. The integrator
@@ -52,6 +57,8 @@ xpc c dd u vdd sg13_lv_pmos w=2u l=2u ng=1
 xpo e r u vdd sg13_lv_pmos w=2u l=2u ng=1
 xne e e vss vss sg13_lv_nmos w=2u l=2u ng=1
 xnc c e vss vss sg13_lv_nmos w=2u l=2u ng=1
+* holds e at vss when off: the diode xne alone carries no current there
+xeo e calb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * holds c at vss when off
 xco c calb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * 14 fF from calb: a small negative charge into c at turn-on against the mirrors' start
@@ -84,6 +91,9 @@ xhu h calen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xf vdd h ct vss sg13_lv_nmos w=1u l=0.5u ng=1
 * sink: half the diode
 xfs ct nb vss vss sg13_lv_nmos w=1u l=1u ng=1
+* Pull ct to vdd when off, not to vss: the follower's gate h sits at vdd then, and ct low would
+* draw its full current. Left alone, ct only crept up to vdd - Vt through the follower.
+xtu ct calen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * cross-coupled pair and tail
 * pair: 8 um at L 0.25 um, moderate inversion at the largest tail, so G follows the tail
@@ -93,6 +103,9 @@ xm2 n p cs vss sg13_lv_nmos w=8u l=0.25u ng=4
 xmt cs ct m vss sg13_lv_nmos w=16u l=0.5u ng=8
 * limit: six times the diode, about 27 uA at tt, for a start-up margin above 1.5 at code 0
 xml m nb vss vss sg13_lv_nmos w=12u l=1u ng=6
+* Tie m, and cs through xmt, to the tap x when off. The pair's gates, drains and source then sit
+* at the node's common mode, so it stays off; cs pulled to vss would turn it on.
+xmx m calb x vss sg13_lv_nmos w=0.3u l=0.13u
 
 * PMOS return from a quarter replica of the tail
 * the node's CMFB takes up the replica's error, a few uA at most
@@ -102,6 +115,10 @@ xlr mq nb vss vss sg13_lv_nmos w=3u l=1u ng=1
 xpq dq dq vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xqp p dq vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xqn n dq vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+* dq and mq to vdd when off: the returns are cut hard, and xtr, whose gate ct is at vdd, has no
+* drain-source voltage. Left alone, both rested on the diode's and xtr's leakage.
+xqu dq calen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmu mq calen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * start kick
 * 14 fF from calb into p: about 5 mV on p at calen's edge; the same capacitance from n to vss

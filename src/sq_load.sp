@@ -10,6 +10,8 @@ xfront inp inn fp fn vbp disable calen vdd vss sq_front
 xm1p o1n fp t1 vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xm1n o1p fn t1 vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xmt1 t1 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+* t1 to vdd when off, as in the limiter
+xt1u t1 calen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xr1p o1n vss vss rppd w=0.5u l=53u
 xr1n o1p vss vss rppd w=0.5u l=53u
 .ends sq_load

@@ -66,8 +66,10 @@ holds the tail off until the swing has fallen to a few mV. Sizes alone did not c
 
 ### Off state
 
-With calen low, the bias switch opens the supply u of the detector mirrors, nb and c are held at
-vss, h is held at vdd and s is held at vdd. Only leakage flows. The PMOS pull-up on s matters for
+With calen low, the bias switch opens the supply u of the detector mirrors, nb, c and e are
+held at vss, h, ct, dq, mq and s are held at vdd, and dd, r and m (with cs through the tail
+device) are tied to the common-mode tap x, so that the pair's gates, drains and source sit at one
+voltage. Only leakage flows, and no net is left to it (`doc/notes/defined_states.md`). The PMOS pull-up on s matters for
 the frequency. If s floats, the detector channels stay inverted when the cell is off. That adds
 about 17 fF of differential capacitance that is not there when the cell is on.
 

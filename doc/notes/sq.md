@@ -37,7 +37,10 @@ reference gives 10 uA at tt, 7 uA at ss_cold and 13 uA at ff_hot.
 
 When calen is low, the reference switch opens, vbp goes to vdd and vbn to vss, the follower
 sources are pulled to vdd, d3a and d3b are pulled low, and the latch's reset gate holds out low.
-No node is left floating and no current flows. An off follower loads the node 2.6 fF more than an
+Small switches (0.3 um by 0.13 um) hold the nets that the off devices would leave to leakage:
+t1 at vdd, t2, t3a, t3b, mirrora, mirrorb and the reset stack's by at vss, and the stacks'
+middle nets bx and qx at vdd while q or qb is low, in both modes. No current flows
+(`doc/notes/defined_states.md`). An off follower loads the node 2.6 fF more than an
 on one, because its gate then sees the depleted channel and two unbootstrapped overlaps. Two
 NMOS capacitors (1.8 um x 0.22 um) with source and drain on the inverse of calen cancel this.
 They are inverted when on and depleted when off.
