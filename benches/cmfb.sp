@@ -23,9 +23,6 @@ xdut inp inn outp outn vctr ibias q0 q1 q2 calen r1clk r2clk cmo1 cmc1 cmo2 cmc2
 .nodeset v(outp)={ns_cm} v(outn)={ns_cm} v(xdut.b2p)={ns_cm} v(xdut.b2n)={ns_cm}
 .nodeset v(xdut.vcm)={ns_cm} v(xdut.vbp)={vdd-0.610+0.41*ns_d} v(xdut.vbn)={0.419-0.46*ns_d}
 .nodeset v(cmc1)={ns_cmc} v(cmc2)={ns_cmc} v(cmc3)={ns_cmc} v(cmc4)={ns_cmc}
-* the calibration blocks' inner nets, as in benches/nodeset.inc
-.include nodeset_cal_core.inc
-.option rshunt=1e8
 
 * probes: series source from output to control, current injected on the control side
 vp1 cmo1 cmc1 dc 0 ac 0
