@@ -105,6 +105,8 @@ and the cmfb bench. ac then ran without stepping at tt, ss_cold and ff_hot and a
 the crossings, and ac over the eight mismatch samples at tt stepped at most once a run (one
 transient fallback in eight). A resonator node sees 10 nS against about 60 uS of its own loss,
 and the 100 MOhm adds 0.1 nV/rtHz at a node of 8 kOhm, against about 100 nV/rtHz at the input.
+Later fix: every inner net of the blocks is now driven in both modes, and the guesses, their
+generator and the 100 MOhm are gone (`doc/notes/defined_states.md`).
 
 The cal-mode operating point with the oscillators on cannot be found by either stepping: it is
 the oscillator's unstable equilibrium, with each amplitude loop's integrator at its rail.

@@ -1,0 +1,93 @@
+# Defined states of the calibration blocks
+
+## Failure: nets that only off devices touched
+With calen low (normal mode) several inner nets of `calosc`, `sq` and `sq_load` connected only to
+devices that were off, so only leakage set their voltage. Newton from 0 V failed there, and the
+filter benches carried generated node guesses for every inner net of the blocks
+(`benches/nodeset_cal.inc`, `nodeset_cal_core.inc`, from `tools/nodeset_cal.py`) and 100 MOhm from
+every node to ground (`.option rshunt=1e8` in `benches/nodeset.inc` and the cmfb bench). Even so,
+operating points fell back to ngspice's transient one (`doc/notes/operating_point.md`).
+
+Cause, measured as each net's DC driving-point resistance (ngspice `tf` on every inner net of one
+calosc, one sq and one sq_load with the node sides held at 0.6 V, schematic, tt, commit d5cd308):
+
+| net | calen low, d5cd308 | what sets it now | calen low, now |
+|---|---|---|---|
+| calosc dd, r | 0.70 V, 0.81 V; 14 and 24 GOhm | xdx, xrx to the tap x | 0.60 V; 0.17 MOhm |
+| calosc cs, m | 0.49 V; 10 MOhm | xmx to x, cs through xmt | 0.60 V; 0.17 MOhm |
+| calosc ct | 1.04 V; 79 MOhm | xtu to vdd | 1.2 V; 5.7 kOhm |
+| calosc dq, mq | 1.02 V, 0.90 V; 32 and 29 MOhm | xqu, xmu to vdd | 1.2 V; 5.7 kOhm |
+| calosc e | 0 V; 102 MOhm | xeo to vss | 0 V; 2.4 kOhm |
+| sq, sq_load t1 | 1.16 V; 1.8 GOhm | xt1u to vdd | 1.2 V; 5.7 kOhm |
+| sq t2, t3a, t3b | 0.09 to 0.11 V; 1.6 GOhm | xt2d, xt3ad, xt3bd to vss | 0 V; 2.4 kOhm |
+| sq mirrora, mirrorb | 1 mV; 131 MOhm | xmad, xmbd to vss | 0 V; 2.4 kOhm |
+| sq bx | 1.07 V; 3.0 GOhm | xbxu to vdd while q is low | 1.2 V; 5.7 kOhm |
+| sq by | 0.05 V; 3.0 GOhm | xbyd to vss | 0 V; 2.4 kOhm |
+
+In calibration (calen high, no tone) the latch's stack middle net bx (q low) rested at vdd - Vt
+through xb1n in weak conduction, 0.8 GOhm at tt, and qx (q high, as at ff_hot) likewise through
+xq1n, 23 MOhm. xbxu now takes its gate from q, and xqxu pulls qx to vdd while qb is low, one
+0.3 um PMOS on each latch net.
+
+The other nets were already held (calb, nb, c, h, s and the bias switch in calosc; disable, vbp,
+vbn, fp, fn, d3a, d3b and the latch in sq) or sit behind a resistor (u to nb, x to the node sides,
+cd to calb, z to h, the rppd loads, rr to vbp).
+
+Fix: a switch of 0.3 um by 0.13 um for each of those nets, in the block's own file with its
+reason. Where the net joins the pair or the detector, it goes to the tap x, so that a device's
+gate, drain and source sit at the node's common mode and neither conducts nor loads the node
+differently; elsewhere it goes to the rail that keeps the device's gate and source equal. After
+the fix the largest driving-point resistance of any inner net is (same bench, commit f333f19):
+
+| corner | calen low | calen high |
+|---|---|---|
+| tt | 0.65 MOhm (z, behind rhigh) | 0.69 MOhm (z) |
+| ss_cold | 5.7 MOhm (dd, r, cs, m: the tap switches at 0.48 V of gate drive) | 1.2 MOhm (c) |
+| ff_hot | 0.43 MOhm (z) | 0.47 MOhm (z) |
+
+With the nets defined, the node guesses, their generator and the 100 MOhm shunt were removed
+from every bench.
+
+## Runs before and after
+`signoff sim signoff/hacif.toml BENCH --corner C`, schematic except gm_main (extracted), on this
+machine with up to eight other runs beside them, so CPU seconds (user plus system of the whole
+run) compare only roughly. "Before" is commit d5cd308, "after" the tree of commit 988812d (ac at
+tt and ss_cold, osc_margin and sq at tt also ran on the first version of sq's latch switches,
+which differs only in calibration). Runs with `--samples 0` unless marked.
+
+| bench at tt | before, CPU s | after, CPU s | note |
+|---|---|---|---|
+| ac, with its 8 mismatch samples and 2 temperature crossings | 1046 | 427 | both at once, 18:20 to 18:37 |
+| kick | 187 | 230 | run at different times and loads |
+| im3 | 170 | 192 | run at different times and loads |
+| startup | 175 | 154 | |
+| cmfb | 135 | 114 | |
+| sq | 21 | 22 (17 on the final latch switches) | |
+| osc_margin | 26 | 32 (20 on the final latch switches) | falls back after, see below |
+
+
+Fallbacks to the transient operating point:
+
+- Before (d5cd308): ac at tt fell back at mismatch samples 5, 7 and 8 (22 source steppings in its
+  11 runs); the tree of d5cd308 without the shunt fell back in im3 at ss_cold, so its guesses
+  needed the shunt.
+- After: no fallback in ac at ss_cold and ff_hot (with their temperature crossings), kick, im3
+  and startup at tt, ss_cold and ff_hot, cmfb and STARTUP_LATCH at tt, sq at all three corners.
+  Source stepping still starts once in some runs (kick, im3 and startup at tt, im3, kick and
+  startup at ff_hot, cmfb at tt, 4 times in ac at ff_hot) and completes each time.
+- Still falling back: ac at tt, mismatch sample 8, as before the change (listed in
+  `doc/notes/operating_point.md` for CI too); the filter's own guesses do not cover that sample.
+  osc_margin, in the AC analysis's operating point at tt, ss_cold and ff_hot (before: at
+  ss_cold and ff_hot in CI, not at tt). Its cause is outside these blocks: the same deck with
+  gm_in, g21 and g12 given calen low found every operating point without the fallback, and with
+  the two bench cells removed it still fell back. The bench holds gm_in, g21 and g12 cut (calen
+  high), whose inner nets are still left to leakage (design review V1). No guess or shunt was
+  added there.
+
+## Effect on the figures
+Removing the 100 MOhm shunt raised the filter's gain at tt from 1.79 to 2.17 dB (ac, tt; kq 1.006
+to 1.026, same trim code 5, centre within 0.002 MHz). The blocks' switches do not cause it: the
+tree of d5cd308 with the guesses but without the shunt gives 2.18 dB. 10 nS on every node of the
+filter, not only on the four resonator nodes, loaded it by that much; every row stayed met.
+sq_off at ss_cold printed 0.13 nA before and after; signoff read so small a figure as a unit
+error ("not measured") until the bench declared `as_printed = ["idd_off_ua"]`.
