@@ -65,7 +65,6 @@ which differs only in calibration). Runs with `--samples 0` unless marked.
 | sq | 21 | 22 (17 on the final latch switches) | |
 | osc_margin | 26 | 32 (20 on the final latch switches) | falls back after, see below |
 
-
 Fallbacks to the transient operating point:
 
 - Before (d5cd308): ac at tt fell back at mismatch samples 5, 7 and 8 (22 source steppings in its
