@@ -56,6 +56,13 @@ let pm_v = 0
 let k_v = 0
 let os_pct = 0
 let cm_overshoot_pct = 0
+set state_a1p = xdut.a1p
+set state_a1n = xdut.a1n
+set state_b1p = xdut.b1p
+set state_b1n = xdut.b1n
+set state_b2p = xdut.b2p
+set state_b2n = xdut.b2n
+set state_vcm = xdut.vcm
 .include tune.inc
 
 * every node at V_ctr 0.40, 0.70 and 1.00 V, the code kept

@@ -2,7 +2,9 @@
 .include twotone.inc
 
 .control
+* the node voltages and vcm for the search's working-state check
 save v(outp) v(outn) v(sp) v(sn)
++ v(xdut.xcore.a1p) v(xdut.xcore.a1n) v(xdut.xcore.b1p) v(xdut.xcore.b1n) v(xdut.xcore.b2p) v(xdut.xcore.b2n) v(xdut.xcore.vcm)
 .include tune.inc
 
 * small-signal gain at the tones (79, 80 and 81 MHz), for the record's tone gains

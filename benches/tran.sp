@@ -16,7 +16,9 @@ xdut inp inn outp outn vctr ibias q0 q1 q2 calen r1clk r2clk vdd 0 hacif
 .include nodeset.inc
 
 .control
+* the node voltages and vcm for the search's working-state check
 save v(outp) v(outn) v(sp) v(sn)
++ v(xdut.xcore.a1p) v(xdut.xcore.a1n) v(xdut.xcore.b1p) v(xdut.xcore.b1n) v(xdut.xcore.b2p) v(xdut.xcore.b2n) v(xdut.xcore.vcm)
 .include tune.inc
 
 * power up from zero at the found V_ctr and code, then the tone; 200 ps as the two-tone benches

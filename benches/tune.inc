@@ -3,7 +3,8 @@
 * an AC source of 1 V differential open-circuit, and the output nodes outp outn.
 * Leaves tune_v (V_ctr), tune_code, tune_fc (centre, Hz), tune_n (AC runs) and prints search_err_mhz,
 * the centre error of the last AC run from its two measured -3 dB edges (1000 MHz when an edge is
-* missing there, so that a search that ends without both edges fails its row).
+* missing there or the run is off the working state, so that such a search fails its row), and
+* state_cm_mv, the worst node common mode from vcm over the search's AC runs.
 
 * state, made before any analysis so that it lives across the runs
 let tune_v = 0.70
@@ -29,6 +30,25 @@ let tune_d = 0
 let tune_b0 = 0
 let tune_b1 = 0
 let tune_b2 = 0
+let tune_on = 1
+let tune_good = 0
+let tune_vgood = 0
+let state_now_mv = 0
+let state_cm_mv = 0
+* working state: each node's common mode within 50 mV of vcm. The centred filter sits a few mV
+* off it at every corner and the gyrators' common-mode latch hundreds of mV (doc/notes/operating_point.md)
+let state_bound_mv = 50
+if $?state_vcm = 0
+  set state_a1p = xdut.xcore.a1p
+  set state_a1n = xdut.xcore.a1n
+  set state_b1p = xdut.xcore.b1p
+  set state_b1n = xdut.xcore.b1n
+  set state_b2p = xdut.xcore.b2p
+  set state_b2n = xdut.xcore.b2n
+  set state_vcm = xdut.xcore.vcm
+end
+* every AC run also keeps its operating point as a plot of its own, read by the state check
+option keepopinfo
 * the 30 AC runs of the search: the first centring ends by its 12th, the trim takes 8
 let tune_cap = 12
 
@@ -46,8 +66,10 @@ while tune_pass < 3
       alter vqs2 dc = $&tune_b2
       ac lin 1 80meg 80meg
       let tune_n = tune_n + 1
+      .include state_ac.inc
+      let state_cm_mv = max(state_cm_mv, state_now_mv)
       let tune_d = abs(db(v(outp)-v(outn)) - tune_target)
-      if tune_d < tune_bestd - 0.01
+      if tune_d < tune_bestd - 0.01 and state_now_mv <= state_bound_mv
         let tune_bestd = tune_d
         let tune_best = tune_c
       end
@@ -75,6 +97,12 @@ while tune_pass < 3
         ac dec 400 10meg 300meg
       end
       let tune_n = tune_n + 1
+      .include state_ac.inc
+      let state_cm_mv = max(state_cm_mv, state_now_mv)
+      let tune_on = 1
+      if state_now_mv > state_bound_mv
+        let tune_on = 0
+      end
       let tune_g = db(v(outp)-v(outn))
       let tune_lev = tune_g*0 + vecmax(tune_g) - 3
       * -1 marks an edge that the measure did not find
@@ -83,10 +111,12 @@ while tune_pass < 3
       meas ac tune_fl when tune_g=tune_lev rise=1
       meas ac tune_fh when tune_g=tune_lev fall=last
       let tune_ok = 0
-      if tune_fl > 0 and tune_fh > 0
+      if tune_fl > 0 and tune_fh > 0 and tune_on = 1
         let tune_ok = 1
       end
       if tune_ok = 1
+        let tune_good = 1
+        let tune_vgood = tune_v
         let tune_fc = (tune_fl + tune_fh)/2
         let tune_err = abs(tune_fc - 80e6)
         if tune_err < 0.05e6
@@ -108,18 +138,29 @@ while tune_pass < 3
         let tune_wide = 0
       else
         let tune_err = 1e9
-        if tune_wide = 0
-          let tune_vnew = tune_v
-          let tune_wide = 1
-        else
-          * no edge pair even over 10 to 300 MHz: step 0.1 V towards the higher end of the
-          * sweep, and take no slope from this run
-          if tune_g[length(tune_g)-1] > tune_g[0]
-            let tune_vnew = tune_v + 0.1
-          else
-            let tune_vnew = tune_v - 0.1
+        if tune_on = 0
+          * off the working state, the response steers nothing: back halfway to the last run
+          * in that state, or stop where there is none
+          let tune_wide = 0
+          let tune_vnew = (tune_v + tune_vgood)/2
+          if tune_good = 0 or abs(tune_vnew - tune_v) < 1e-5
+            let tune_vnew = tune_v
+            let tune_done = 1
           end
-          let tune_k = 0
+        else
+          if tune_wide = 0
+            let tune_vnew = tune_v
+            let tune_wide = 1
+          else
+            * no edge pair even over 10 to 300 MHz: step 0.1 V towards the higher end of the
+            * sweep, and take no slope from this run
+            if tune_g[length(tune_g)-1] > tune_g[0]
+              let tune_vnew = tune_v + 0.1
+            else
+              let tune_vnew = tune_v - 0.1
+            end
+            let tune_k = 0
+          end
         end
       end
       if tune_done = 0
@@ -151,3 +192,4 @@ alter vctl dc = $&tune_v
 let search_err_mhz = tune_err/1e6
 echo "tune: V_ctr $&tune_v V, code $&tune_code, centre $&tune_fc Hz after $&tune_n AC runs"
 print search_err_mhz
+print state_cm_mv
