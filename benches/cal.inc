@@ -1,20 +1,21 @@
 * HACIF calibration body, by the short route
-* The deck sets .param tone (peak of the differential 80.5 MHz input tone during calibration).
-* One cal-mode transient with a V_ctr step halfway gives each oscillator's frequency at two
-* V_ctr; the SAR of the logic runs on those lines through the DAC's own transfer, and an AC run
-* in normal mode at the selected code's V_ctr gives the calibrated centre.
+* The deck sets .param tone, the peak of the differential 80.5 MHz input tone during calibration.
 .include ../src/hacif.sp
 .include ../src/vdac.sp
+.include ../src/vsel.sp
 .include cal_target.inc
 .csparam vdd_v = {vdd}
 
 * supply
 vdd vdd 0 {vdd}
 
-* pins: as benches/pins.inc, with V_ctr's step and calen's edge for the transient
+* pins: as benches/pins.inc, with calen's edge for the transient and manual (high: V_ctr from the
+* pin) at the logic's level behind 1 kOhm
 ibias vdd ibias 50u
-vctl vctls 0 dc 0.70 pwl(0 0.70 1 0.70)
-rctl vctls vctr 10k
+vctl vctls 0 0.70
+rctl vctls vpin 10k
+vmans mans 0 {vdd}
+rman mans manual 1k
 vqs0 qs0 0 0
 vqs1 qs1 0 0
 vqs2 qs2 0 0
@@ -43,19 +44,20 @@ xdut inp inn outp outn vctr ibias q0 q1 q2 calen r1clk r2clk vdd 0 hacif
 * oscillators did not start at ss_cold and missed edges at tt (doc/notes/operating_point.md)
 .include nodeset_filter.inc
 
-* V_ctr DAC on its own output, bits at the logic's levels behind 1 kOhm. The SAR reads only its
-* operating point, and the V_ctr net it would drive is gates and wire (no DC current), so the
-* output carries no load here; its settling into that net's capacitance is the vdac bench's
-vds0 ds0 0 0
-vds1 ds1 0 0
-vds2 ds2 0 0
-vds3 ds3 0 0
-vds4 ds4 0 0
-vds5 ds5 0 0
-vds6 ds6 0 0
-vds7 ds7 0 0
-vds8 ds8 0 0
-vds9 ds9 0 0
+* V_ctr DAC, bits at the logic's levels behind 1 kOhm, and the V_ctr selector: the pin drives
+* V_ctr while manual is high (the search, and the SAR's operating points, where the DAC's output is
+* unloaded), the DAC while it is low (the calibration transient and the final AC)
+xsel manual vpin dacout vctr vdd 0 vsel
+vds0 ds0 0 dc 0 pwl(0 0 1 0)
+vds1 ds1 0 dc 0 pwl(0 0 1 0)
+vds2 ds2 0 dc 0 pwl(0 0 1 0)
+vds3 ds3 0 dc 0 pwl(0 0 1 0)
+vds4 ds4 0 dc 0 pwl(0 0 1 0)
+vds5 ds5 0 dc 0 pwl(0 0 1 0)
+vds6 ds6 0 dc 0 pwl(0 0 1 0)
+vds7 ds7 0 dc 0 pwl(0 0 1 0)
+vds8 ds8 0 dc 0 pwl(0 0 1 0)
+vds9 ds9 0 dc 0 pwl(0 0 1 0)
 bd0 dd0 0 v = v(vdd)*v(ds0)
 bd1 dd1 0 v = v(vdd)*v(ds1)
 bd2 dd2 0 v = v(vdd)*v(ds2)
@@ -79,12 +81,32 @@ rd9 dd9 d9 1k
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dacout vdd 0 vdac
 
 .control
-save v(r1clk) v(r2clk) v(vctr) v(xdut.xcore.a1p) v(xdut.xcore.a1n) v(xdut.xcore.b1p) v(xdut.xcore.b1n)
-+ v(outp) v(outn) v(xdut.xcore.b2p) v(xdut.xcore.b2n) v(dacout)
+save v(r1clk) v(r2clk) v(vctr) v(vctls) v(vpin) v(dacout) v(xdut.xcore.vcm) v(xdut.xcore.a1p) v(xdut.xcore.a1n)
++ v(xdut.xcore.b1p) v(xdut.xcore.b1n) v(outp) v(outn) v(xdut.xcore.b2p) v(xdut.xcore.b2n)
 * state, made before any analysis so that it lives across the runs
 let cal_va = 0
 let cal_vb = 0
 let cal_half = vdd_v/2
+let cal_lsb = 0.6796*vdd_v/1024
+let cal_code_a = 0
+let cal_code_b = 0
+let cal_code_step = 0
+let cal_tstep = 0.84e-6
+let cal_tedge = 0.841e-6
+let cal_hi0 = 0
+let cal_hi1 = 0
+let cal_hi2 = 0
+let cal_hi3 = 0
+let cal_hi4 = 0
+let cal_hi5 = 0
+let cal_hi6 = 0
+let cal_hi7 = 0
+let cal_hi8 = 0
+let cal_hi9 = 0
+let cal_wa0 = 0
+let cal_wa1 = 0
+let cal_wb0 = 0
+let cal_wb1 = 0
 let f1a = 0
 let f2a = 0
 let f1b = 0
@@ -111,78 +133,136 @@ let cal_b9 = 0
 let cal_v = 0
 let cal_n1 = 0
 let cal_n2 = 0
+let cal_vdac_a = 0
+let cal_drop = 0
+let cal_sar_ok = 0
+let cal_vdac_v = 0
+let cal_vcal_v = 0
 let cal_vctr_v = 0
+let cal_on = 0
 let cal_fc = 0
 let cal_centre_mhz = 0
+let cal_state_cm_mv = 0
 let cal_fosc = 0
 let osc_offset_mhz = 0
 let osc_f1_mhz = 0
 let osc_f2_mhz = 0
 let osc_slope_mhz_v = 0
+let vctr_pin_ua = 0
+let vctr_drop_cal_mv = 0
+let vctr_drop_norm_mv = 0
+let vctr_settle_lsb = 0
 .include tune.inc
 
-* calibration transient: calen rises at 20 ns; V_ctr 20 mV under the found value, then 20 mV
-* over it from 0.84 us. Each clock is read over 5 periods in each half: from 0.76 us, once the
-* amplitude loop has settled after its start (at tt it overshoots to 120 mV and dips to 3 mV by
-* 0.4 us, where the limiter's edges are not a clock), and from 0.95 us. reltol 1e-3 for this run
-* alone: the clock edges set the step, and it moved the frequencies by about 10 kHz against
-* 1e-4 at tt (doc/notes/calibration.md). The KLU solver for this run alone: with the sparse
-* solver it stopped at ff_hot and 0 C ("timestep too small"); the operating points before and
-* after stay with the sparse solver, which finds the filter's state where KLU fell back to a
-* transient operating point and found another
-let cal_va = tune_v - 0.02
-let cal_vb = tune_v + 0.02
-alter @vctl[pwl] = [ 0 $&cal_va 0.84u $&cal_va 0.85u $&cal_vb ]
+* V_ctr pin current at the found V_ctr, from the last search run's operating point
+set cal_plot = "$curplot"
+setplot previous
+let vctr_pin_ua = 1e6*(v(vctls) - v(vpin))/10e3
+setplot $cal_plot
+
+* code step: code a about 20 mV under the found V_ctr on the DAC's transfer (src/vdac.sp), code
+* b 40 mV higher
+let cal_code_a = floor((tune_v - 0.02 - 0.2718*vdd_v)/cal_lsb + 0.5)
+let cal_code_step = floor(0.04/cal_lsb + 0.5)
+let cal_code_a = max(0, min(cal_code_a, 1023 - cal_code_step))
+let cal_code_b = cal_code_a + cal_code_step
+.include cal_step.inc
+
+* calibration transient, the DAC driving V_ctr: calen rises at 20 ns, code a until 0.84 us, then
+* code b. Each clock is read over 5 periods from 0.76 us, once the amplitude loop has settled
+* after its start (at tt it overshoots to 120 mV and dips to 3 mV by 0.4 us, where the limiter's
+* edges are not a clock), and from 1.18 us, 0.34 us after the step: behind the DAC's 47 kOhm at
+* ss_cold the net's 1.3 pF and the selector's 0.1 pF settle with 66 ns, and a 40 mV step needs
+* 4.8 of them for 0.5 LSB; vctr_settle_lsb is V_ctr's move from there to the run's end.
+* reltol 1e-3 and KLU for this run alone: the clock edges set the step, and reltol moved the
+* frequencies by about 10 kHz against 1e-4 at tt; with the sparse solver the run stopped at ff_hot
+* and 0 C ("timestep too small"), while the operating points of the other runs need the sparse
+* solver to find the filter's state (doc/notes/calibration.md)
+alter vmans dc = 0
 alter @vcals[pwl] = [ 0 0 20n 0 20.1n $&vdd_v ]
 option reltol=1e-3 klu
-tran 100p 1.04u 0 100p
+tran 100p 1.27u 0 100p
 option reltol=1e-4 sparse
 meas tran r1a0 when v(r1clk)=$&cal_half rise=1 td=0.76u
 meas tran r1a1 when v(r1clk)=$&cal_half rise=6 td=0.76u
 meas tran r2a0 when v(r2clk)=$&cal_half rise=1 td=0.76u
 meas tran r2a1 when v(r2clk)=$&cal_half rise=6 td=0.76u
-meas tran r1b0 when v(r1clk)=$&cal_half rise=1 td=0.95u
-meas tran r1b1 when v(r1clk)=$&cal_half rise=6 td=0.95u
-meas tran r2b0 when v(r2clk)=$&cal_half rise=1 td=0.95u
-meas tran r2b1 when v(r2clk)=$&cal_half rise=6 td=0.95u
+meas tran r1b0 when v(r1clk)=$&cal_half rise=1 td=1.18u
+meas tran r1b1 when v(r1clk)=$&cal_half rise=6 td=1.18u
+meas tran r2b0 when v(r2clk)=$&cal_half rise=1 td=1.18u
+meas tran r2b1 when v(r2clk)=$&cal_half rise=6 td=1.18u
 let f1a = 5/(r1a1 - r1a0)
 let f2a = 5/(r2a1 - r2a0)
 let f1b = 5/(r1b1 - r1b0)
 let f2b = 5/(r2b1 - r2b0)
+
+* each window's mean V_ctr, over both clocks' periods
+let cal_wa0 = min(r1a0, r2a0)
+let cal_wa1 = max(r1a1, r2a1)
+let cal_wb0 = min(r1b0, r2b0)
+let cal_wb1 = max(r1b1, r2b1)
+meas tran vctr_wa avg v(vctr) from=$&cal_wa0 to=$&cal_wa1
+meas tran vctr_wb avg v(vctr) from=$&cal_wb0 to=$&cal_wb1
+meas tran vctr_b0 find v(vctr) at=1.18u
+meas tran vctr_end find v(vctr) at=1.27u
+let cal_va = vctr_wa
+let cal_vb = vctr_wb
+let vctr_settle_lsb = abs(vctr_b0 - vctr_end)/cal_lsb
 let cal_s1 = (f1b - f1a)/(cal_vb - cal_va)
 let cal_s2 = (f2b - f2a)/(cal_vb - cal_va)
 
-* oscillation amplitude at every node, peak a side, in the second half
+* oscillation amplitude at every node, peak a side, in the second window
 let vd_a1 = v(xdut.xcore.a1p) - v(xdut.xcore.a1n)
 let vd_b1 = v(xdut.xcore.b1p) - v(xdut.xcore.b1n)
 let vd_a2 = v(outp) - v(outn)
 let vd_b2 = v(xdut.xcore.b2p) - v(xdut.xcore.b2n)
-meas tran pp_a1 pp vd_a1 from=0.95u to=1.04u
-meas tran pp_b1 pp vd_b1 from=0.95u to=1.04u
-meas tran pp_a2 pp vd_a2 from=0.95u to=1.04u
-meas tran pp_b2 pp vd_b2 from=0.95u to=1.04u
+meas tran pp_a1 pp vd_a1 from=1.18u to=1.27u
+meas tran pp_b1 pp vd_b1 from=1.18u to=1.27u
+meas tran pp_a2 pp vd_a2 from=1.18u to=1.27u
+meas tran pp_b2 pp vd_b2 from=1.18u to=1.27u
 let osc_amp_min_mv = 250*min(min(pp_a1, pp_b1), min(pp_a2, pp_b2))
 let osc_amp_max_mv = 250*max(max(pp_a1, pp_b1), max(pp_a2, pp_b2))
 
-* SAR on the two lines, through the DAC's transfer
+* SAR on the two lines, the DAC unloaded and the pin holding the filter at the found V_ctr
+alter vmans dc = $&vdd_v
 .include cal_sar.inc
 
-* normal mode at the selected code's V_ctr: centre from the -3 dB edges
-alter vctl dc = $&cal_vctr_v
+* normal mode with the DAC driving V_ctr at the selected code: centre from the -3 dB edges, and
+* V_ctr and the node common modes from the run's operating point
+alter vmans dc = 0
 ac lin 121 50meg 110meg
+set cal_plot = "$curplot"
+setplot previous
+.include state.inc
+let cal_state_cm_mv = max(cal_state_cm_mv, state_now_mv)
+let cal_vctr_v = v(vctr)
+setplot $cal_plot
 let cal_g = db(v(outp)-v(outn))
 let cal_lev = cal_g*0 + vecmax(cal_g) - 3
 meas ac cal_fl when cal_g=cal_lev rise=1
 meas ac cal_fh when cal_g=cal_lev fall=last
 let cal_fc = (cal_fl + cal_fh)/2
 let cal_centre_mhz = abs(cal_fc - 80e6)/1e6
+let cal_on = 1
+if cal_state_cm_mv > state_bound_mv
+  let cal_on = 0
+end
+if cal_on = 0 or cal_sar_ok = 0
+  let cal_centre_mhz = 1000
+end
+* the deck's working-state figure: the search's AC runs too, which steer nothing when off it
+let cal_state_cm_mv = max(cal_state_cm_mv, state_cm_mv)
+let vctr_drop_cal_mv = 1e3*cal_drop
+let vctr_drop_norm_mv = 1e3*(cal_vdac_v - cal_vctr_v)
 
-* oscillation against the normal-mode centre at the same V_ctr, less the target's offset
-let cal_fosc = (f1a + cal_s1*(cal_vctr_v - cal_va) + f2a + cal_s2*(cal_vctr_v - cal_va))/2
+* oscillation at the selected code's calibration V_ctr against the normal-mode centre at the
+* same code, less the target's offset
+let cal_fosc = (f1a + cal_s1*(cal_vcal_v - cal_va) + f2a + cal_s2*(cal_vcal_v - cal_va))/2
 let osc_offset_mhz = (cal_fosc - cal_fc - (cal_target/(4*cal_window) - 80e6))/1e6
 let osc_f1_mhz = f1a/1e6
 let osc_f2_mhz = f2a/1e6
 let osc_slope_mhz_v = (cal_s1 + cal_s2)/2e6
 print cal_centre_mhz osc_offset_mhz osc_amp_min_mv osc_amp_max_mv cal_code cal_vctr_v osc_f1_mhz osc_f2_mhz osc_slope_mhz_v
+print cal_state_cm_mv vctr_drop_cal_mv vctr_drop_norm_mv vctr_pin_ua cal_code_a cal_va cal_vb vctr_settle_lsb
 .endc
 .end

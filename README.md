@@ -37,7 +37,7 @@ it are not built yet (`signoff/pending`).
 
 Each row is taken after the bench's own V_ctr centring and Q-trim search, on the whole filter
 in transistors, with gm_main extracted from its layout in all four instances and the other blocks
-(gm_in, gm_cpl, cmfb, negres, bias, calosc, sq, sq_load, vdac) as schematics; the model row
+(gm_in, gm_cpl, cmfb, negres, bias, calosc, sq, sq_load, vdac, vsel) as schematics; the model row
 compares the Python model with the transistors at the same point. Every corner's figure is in the
 datasheet.
 
@@ -214,7 +214,7 @@ V_ctr comes from the vctr pin, calen is tied low, and the trim code is three sta
 
 | path | contents |
 |---|---|
-| `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, `calosc`, `sq` (with its input stage `sq_front` and the b nodes' copy `sq_load`), `vdac`, and the levels `resonator` and `hacif` |
+| `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, `calosc`, `sq` (with its input stage `sq_front` and the b nodes' copy `sq_load`), `vdac`, the V_ctr selector `vsel`, and the levels `resonator` and `hacif` |
 | `layout/` | `gm_main.py`, the gdstk script that draws gm_main |
 | `benches/` | plain ngspice decks, one a bench; `tune.inc` is the centring and trim search, `cal.inc` and `cal_sar.inc` the calibration's short route, `cal_target.inc` the target count |
 | `model/` | the filter model: `hacif_model.py` (the node equations, cubic fits, common-mode beat and noise), `blocks.py` (the block benches), `netlist.py` (the filter's topology read from `src/`), `bench.py` and `filter.sp` (the `model` bench) |
