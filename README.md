@@ -203,7 +203,7 @@ V_ctr comes from the vctr pin, calen is tied low, and the trim code is three sta
 |---|---|
 | inp, inn | differential input, any common mode, AC-coupled inside (2 pF and 50 kOhm to vcm) |
 | outp, outn | differential output at node a2, common mode vcm, for 0.5 pF on each side |
-| vctr | tuning voltage, 0.40 to 1.00 V, driven through 10 kOhm |
+| vctr | tuning voltage, 0.40 to 1.00 V, driven through 10 kOhm; draws 0.5 to 5.3 nA at the centring V_ctr (tt, ss_cold, ff_hot and their 80 C crossings, `cal` bench) |
 | ibias | 50 uA into the pin |
 | q0, q1, q2 | static Q-trim code, 0 or vdd; code = 4 q2 + 2 q1 + q0 |
 | calen | calibration: high cuts gm_in, g12 and g21 and starts the oscillators and clocks; low (manual mode) for every filter figure |

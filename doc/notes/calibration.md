@@ -37,20 +37,95 @@ takes a short route in `benches/cal.inc` at every corner, at both crossings, ove
 mismatch samples, and once with a tone on the input (`benches/cal_tone.sp`):
 
 1. The bench's own search (`benches/tune.inc`) centres the filter in normal mode and trims it.
-2. One transient in calibration: calen rises at 20 ns, V_ctr sits 20 mV under the found value
-   until 0.84 us and 20 mV over it after. Five periods of each clock from 0.76 us and from
-   0.95 us give each oscillator's frequency at the two V_ctr, and so a line for each.
-3. The SAR runs on those lines as the logic does: for each trial code the DAC's own operating
-   point gives V_ctr, each line gives its clock's frequency there, each count is
-   floor(2 f 10 us), and the bit is kept while the sum is below the target.
-4. An AC run in normal mode at the selected code's V_ctr gives the calibrated centre, the
-   midpoint of its -3 dB edges.
+2. One transient in calibration with `vdac` driving V_ctr through the selector `vsel` (manual
+   low): calen rises at 20 ns; the DAC holds code a, about 20 mV under the found V_ctr on its
+   transfer, until 0.84 us and code b, 40 mV (50 LSB at 1.2 V) above it, after. Five periods of
+   each clock from 0.76 us and from 1.18 us give each oscillator's frequency in each window, and
+   each window's frequency is paired with that window's mean V_ctr; so a line for each.
+3. The SAR runs on those lines as the logic does, in normal mode with manual high, so that the
+   pin holds the filter at the found V_ctr and the DAC's output is unloaded: for each trial code,
+   its calibration V_ctr is the DAC's unloaded output less the drop measured in the first window
+   (code a unloaded less window a's mean V_ctr); each line gives its clock's frequency there,
+   each count is floor(2 f 10 us), and the bit is kept while the sum is below the target.
+4. An AC run in normal mode with the DAC driving V_ctr at the selected code gives the calibrated
+   centre, the midpoint of its -3 dB edges.
+
+Every AC run of the search and every operating point of the SAR and of the final AC checks the
+filter's working state (`benches/state.inc`: the worst node common mode from vcm); a search run
+off it steers nothing, and a SAR or final run off it makes the calibrated centre read 1000 MHz.
 
 The bench prints `cal_centre_mhz` (the calibrated centre less 80 MHz, in magnitude),
-`osc_offset_mhz` (the line's mean frequency at that V_ctr, less the centre there, less the
-target's offset), the smallest and largest amplitude of the four nodes in the second window, the
-code and its V_ctr. The oscillators' start-up margin is a row of its own on
+`osc_offset_mhz` (the lines' mean frequency at the selected code's calibration V_ctr, less the
+normal-mode centre at the same code, less the target's offset), the smallest and largest
+amplitude of the four nodes in the second window, the code and its V_ctr in normal mode, and
+`cal_state_cm_mv`, `vctr_drop_cal_mv`, `vctr_drop_norm_mv`, `vctr_pin_ua` and
+`vctr_settle_lsb` (below). The oscillators' start-up margin is a row of its own on
 `benches/osc_margin.sp` (code 0, V_ctr 1.00 V).
+
+## The DAC driving V_ctr
+
+In the cal bench `vdac` drives V_ctr through `vsel` (src/vsel.sp), two CMOS transmission gates
+that the manual pin switches: the pin's gate for the search and the SAR's operating points, the
+DAC's for the calibration transient and the final AC. Both gates stay driven in both modes (the
+pin by the bench's source behind 10 kOhm, the DAC's output by its ladder). Its on-resistance is
+at most 4.7 kOhm, at ss, 1.08 V and 0 C with V_ctr at 0.55 V where neither device has much
+drive, and 0.1 to 0.5 kOhm at tt and ff (a DC sweep of the gate alone, 0.36 to 1.03 V).
+
+The second window starts 0.34 us after the code step: behind the DAC's 47 kOhm at ss_cold the
+net's 1.3 pF and the selector's estimated 0.1 pF settle with about 66 ns, and 40 mV needs 4.8
+of them for 0.5 LSB. `vctr_settle_lsb`, V_ctr's move from the window's start to the run's end,
+shows what is left. Each window's frequency is paired with its mean V_ctr over both clocks'
+five periods. The drop behind the DAC in calibration is code a's unloaded output (an operating
+point in normal mode with the pin's gate on) less window a's mean V_ctr; no operating point can
+be found with calen high, so each trial code's calibration V_ctr is its unloaded output less
+that drop. A drop over 50 mV is taken as a failed reading, and the calibrated centre then reads
+1000 MHz.
+
+Runs (`signoff sim signoff/hacif.toml cal --corner C --samples 0`, gm_main extracted, the other
+blocks schematic, the decks of commit 6c5871f; no transient operating point in any log, and
+source stepping once, in the search at ff_hot; with `--corner` each corner also ran the
+crossings' 0 and 80 C, and the corner's own temperature twice):
+
+| corner | code a / b | window a, b mean V_ctr | settle | drop in cal / normal | pin current | code | cal_centre | osc_offset | state |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 309 / 359 | 0.5723, 0.6121 V | 0.13 LSB | 0.010 / 0.038 mV | 1.1 nA | 333 | 0.054 MHz | -0.007 MHz | 2.9 mV |
+| tt, 80 C | 417 / 467 | 0.6583, 0.6981 V | 0.08 LSB | 0.050 / 0.088 mV | 2.8 nA | 441 | 0.046 MHz | +0.034 MHz | 2.4 mV |
+| tt, 0 C | 274 / 324 | 0.5445, 0.5842 V | 0.33 LSB | 0.001 / 0.027 mV | 0.7 nA | 300 | 0.071 MHz | -0.061 MHz | 2.9 mV |
+| ss_cold | 552 / 608 | 0.6893, 0.7292 V | 0.21 LSB | -0.021 / 0.026 mV | 0.5 nA | 578 | 0.111 MHz | +0.109 MHz | 7.5 mV |
+| ss_cold, 80 C | 927 / 983 | 0.9580, 0.9979 V | 0.04 LSB | 0.062 / 0.198 mV | 5.3 nA | 945 | 0.203 MHz | +0.191 MHz | 10.5 mV |
+| ff_hot | 134 / 180 | 0.4764, 0.5167 V | 0.12 LSB | 0.036 / 0.056 mV | 2.2 nA | 159 | 0.287 MHz | -0.362 MHz | 7.6 mV |
+| ff_hot, 0 C | 78 / 124 | 0.4273, 0.4675 V | 0.18 LSB | -0.001 / 0.021 mV | 0.7 nA | 102 | 0.243 MHz | -0.354 MHz | 3.4 mV |
+
+Code b is 40 mV over code a on the DAC's transfer: 50 LSB at 1.2 V, 56 at 1.08 V, 46 at 1.32 V.
+At the review's commit d5cd308, with V_ctr from the pin at the unloaded DAC's value, the same
+rows read cal_centre 0.051 (tt), 0.110 (ss_cold), 0.199 (ss_cold, 80 C), 0.291 (ff_hot) and
+0.245 MHz (ff, 0 C), and osc_offset -0.012, +0.114, +0.189, -0.368 and -0.357 MHz: the DAC and
+its selector move them by under 0.01 MHz, and osc_offset still misses at ff_hot and ff, 0 C
+(the open item below). Every operating point of the search, the SAR and the final AC sat within
+10.5 mV of vcm (`cal_state_cm`, at most 50 mV). A run took about 340 CPU seconds (the three runs
+of a corner: 1010 s at tt, 972 s at ss_cold, 1038 s at ff_hot, with four to six other ngspice
+runs on the machine's eight cores), against about 290 s before (the README's CPU table): the
+transient is 0.23 us longer for the later second window. The ac bench's search at tt read
+`state_ac` 2.0 mV (1.8 mV at 80 C, 2.0 mV at 0 C; 193 CPU seconds for the three runs). With
+the 50 mVpp tone at 80.5 MHz on the input (`cal_tone`, tt, 341 CPU seconds) the code is 333 as
+quiet and cal_centre 0.054 MHz (0.051 at d5cd308).
+
+## Failure: the V_ctr net's 0.41 uA was the benches' rshunt
+
+Review V4 of d5cd308 reads 0.41 uA into the V_ctr pin at ss_cold as the MOS models' gate
+current, about 15 mV behind the DAC's resistance. In the cal bench, which has no `rshunt`, the
+pin draws 0.5 to 5 nA and the drop behind the DAC is under 0.2 mV (table above). Cause: `.option
+rshunt=1e8` in `benches/nodeset.inc` puts 100 MOhm from every node to ground, the PSP models'
+internal nodes too, so every gate on V_ctr draws V_ctr / 100 MOhm for each internal gate node.
+One `sg13_lv_nmos` (16 um, 0.5 um) with its gate at 0.6 V draws 48 pA alone and 12 nA with the
+option. The ac deck's own operating point at tt and V_ctr 0.593 V gives 0.337 uA through the
+pin's 10 kOhm with the option and 1.0 nA without it; at ss_cold (V_ctr 0.90 V) 0.51 uA and
+2.0 nA, at ff_hot (0.60 V) 0.35 uA and 6.3 nA (scratch copies of the ac deck of e3d8195, one
+`op` each, schematic blocks and extracted gm_main). Fix: the V_ctr pin's current, the drops
+and the README's pin table come from the cal bench, and the short route still measures the drop
+rather than assume it. The option stays in the benches that need it for the calibration blocks'
+off nets (review V1) until those nets are driven; meanwhile it loads every gate net of those
+benches by about V / 100 MOhm a device, bias nets included.
 
 ## Failures met
 
