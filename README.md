@@ -37,7 +37,7 @@ it are not built yet (`signoff/pending`).
 
 Each row is taken after the bench's own V_ctr centring and Q-trim search, on the whole filter
 in transistors, with gm_main extracted from its layout in all four instances and the other blocks
-(gm_in, gm_cpl, cmfb, negres, bias, calosc, sq, sq_load, vdac) as schematics; the model row
+(gm_in, gm_cpl, cmfb, negres, bias, calosc, sq, sq_load, vdac, vsel) as schematics; the model row
 compares the Python model with the transistors at the same point. Every corner's figure is in the
 datasheet.
 
@@ -203,7 +203,7 @@ V_ctr comes from the vctr pin, calen is tied low, and the trim code is three sta
 |---|---|
 | inp, inn | differential input, any common mode, AC-coupled inside (2 pF and 50 kOhm to vcm) |
 | outp, outn | differential output at node a2, common mode vcm, for 0.5 pF on each side |
-| vctr | tuning voltage, 0.40 to 1.00 V, driven through 10 kOhm |
+| vctr | tuning voltage, 0.40 to 1.00 V, driven through 10 kOhm; draws 0.5 to 5.3 nA at the centring V_ctr (tt, ss_cold, ff_hot and their 80 C crossings, `cal` bench) |
 | ibias | 50 uA into the pin |
 | q0, q1, q2 | static Q-trim code, 0 or vdd; code = 4 q2 + 2 q1 + q0 |
 | calen | calibration: high cuts gm_in, g12 and g21 and starts the oscillators and clocks; low (manual mode) for every filter figure |
@@ -214,7 +214,7 @@ V_ctr comes from the vctr pin, calen is tied low, and the trim code is three sta
 
 | path | contents |
 |---|---|
-| `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, `calosc`, `sq` (with its input stage `sq_front` and the b nodes' copy `sq_load`), `vdac`, and the levels `resonator` and `hacif` |
+| `src/` | one block a file, hand-written SPICE: `gmcell` (body), `gm_main`, `gm_in`, `gm_cpl`, `cmfb`, `negres`, `bias`, `calosc`, `sq` (with its input stage `sq_front` and the b nodes' copy `sq_load`), `vdac`, the V_ctr selector `vsel`, and the levels `resonator` and `hacif` |
 | `layout/` | `gm_main.py`, the gdstk script that draws gm_main |
 | `benches/` | plain ngspice decks, one a bench; `tune.inc` is the centring and trim search, `cal.inc` and `cal_sar.inc` the calibration's short route, `cal_target.inc` the target count |
 | `model/` | the filter model: `hacif_model.py` (the node equations, cubic fits, common-mode beat and noise), `blocks.py` (the block benches), `netlist.py` (the filter's topology read from `src/`), `bench.py` and `filter.sp` (the `model` bench) |
