@@ -13,8 +13,8 @@ vctr vctr 0 0.7
 
 * node cells, inputs at vcm; calen (the last port before the cell name) low: normal mode
 xmain cm cm outp outn vctr vbp fb vdd 0 gm_main
-xin cm cm outp outn vctr vbp fb vdd 0 0 gm_in
-xcpl cm cm outn outp vctr vbp fb vdd 0 0 gm_cpl
+xin cm cm outp outn vctr vbp fb vref vdd 0 0 gm_in
+xcpl cm cm outn outp vctr vbp fb vref vdd 0 0 gm_cpl
 
 * node capacitance, 3.3 pF a side
 xcp outp 0 cap_cmim w=46.8u l=46.8u

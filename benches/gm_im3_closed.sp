@@ -30,9 +30,9 @@ rsn sn inn 500
 * wire loads; g21's inputs and g12's outputs held at vcm; calen low on gm_in and gm_cpl (normal
 * mode, as every manual-mode bench ties it)
 xr1 ap an bp bn cma cma cmb cmb vctr vbp vbn vcm q0 q1 q2 vdd 0 resonator
-xgin inp inn ap an vctr vbp cma vdd 0 0 gm_in
-xg21 cmh cmh ap an vctr vbp cma vdd 0 0 gm_cpl
-xg12 ap an h12p h12n vctr vbp vbp vdd 0 0 gm_cpl
+xgin inp inn ap an vctr vbp cma vcm vdd 0 0 gm_in
+xg21 cmh cmh ap an vctr vbp cma vcm vdd 0 0 gm_cpl
+xg12 ap an h12p h12n vctr vbp vbp vcm vdd 0 0 gm_cpl
 vh12p h12p cmh 0
 vh12n h12n cmh 0
 xcdp 0 ap 0 0 sg13_lv_nmos w=43u l=1u ng=20

@@ -21,9 +21,9 @@ ecm cmh 0 vcm 0 1
 
 * resonator 1 as in calibration: gm_in, g21 and g12 cut, the dummy, the limiter and wire loads
 xr1 a1p a1n b1p b1n cma1 cma1 cmb1 cmb1 vctr vbp vbn vcm q0 q1 q2 vdd 0 resonator
-xgin cmh cmh a1p a1n vctr vbp cma1 vdd 0 vdd gm_in
-xg21 cmh cmh a1p a1n vctr vbp cma1 vdd 0 vdd gm_cpl
-xg12 a1p a1n h12p h12n vctr vbp cmx1 vdd 0 vdd gm_cpl
+xgin cmh cmh a1p a1n vctr vbp cma1 vcm vdd 0 vdd gm_in
+xg21 cmh cmh a1p a1n vctr vbp cma1 vcm vdd 0 vdd gm_cpl
+xg12 a1p a1n h12p h12n vctr vbp cmx1 vcm vdd 0 vdd gm_cpl
 vh12p h12p cmh 0
 vh12n h12n cmh 0
 vx1 cmx1 0 0.62

@@ -1,15 +1,28 @@
 * HACIF gm_cpl: the couplings g12 and g21, J = gm / 15
 .include gmcell.sp
 
-* calen high cuts both rails (calibration), so the resonators oscillate apart; the devices,
-* and so the capacitance on both nodes, stay
-.subckt gm_cpl inp inn outp outn vctr vbp vcmfb vdd vss calen
+* calen high moves both rails to vcm (calibration), so the resonators oscillate apart; the
+* devices, and so the capacitance on both nodes, stay
+.subckt gm_cpl inp inn outp outn vctr vbp vcmfb vcm vdd vss calen
 x1 inp inn outp outn vctr vbp vcmfb vdd vss vhead vfoot gmcell s=0.0667
 
 * rail switches
 * foot 10 um and head 20 um: the cell's 0.05 mA drops about 1.5 mV on each
 xsf vfoot calenb vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 xsh vhead calen vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+
+* rails to vcm in calibration
+* Both rails sit at vcm, as do the inputs and outputs, so no device has a drain-source voltage:
+* no channel current and no transconductance, and the inner nets settle at vcm. A rail held at
+* vss or vdd alone leaves the other half of the cell drawing from the resonator nodes.
+* 1 um pairs: they carry only the rail switches' leakage. NMOS and PMOS, since at ss_cold
+* neither alone is far above threshold at vcm: the pair at vdd/2 is 7.0 kOhm at tt, 76 kOhm at
+* ss_cold and 2.4 kOhm at ff_hot (80 MHz), enough, since the cut cell's y21 (row cpl_cut) is a
+* capacitive feed-through of about 0.42 fF, 0.21 to 0.22 uS at every V_ctr and corner
+xvfn vfoot calen vcm vss sg13_lv_nmos w=1u l=0.13u
+xvfp vfoot calenb vcm vdd sg13_lv_pmos w=1u l=0.13u
+xvhn vhead calen vcm vss sg13_lv_nmos w=1u l=0.13u
+xvhp vhead calenb vcm vdd sg13_lv_pmos w=1u l=0.13u
 
 * enable inverter
 xin calenb calen vss vss sg13_lv_nmos w=0.3u l=0.13u

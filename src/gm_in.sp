@@ -1,8 +1,8 @@
 * HACIF gm_in: the input transconductor, gin = 2.52 J
 .include gmcell.sp
 
-* calen high cuts both rails (calibration); the devices, and so the capacitance on a1, stay
-.subckt gm_in inp inn outp outn vctr vbp vcmfb vdd vss calen
+* calen high moves both rails to vcm (calibration); the devices, and so the capacitance on a1, stay
+.subckt gm_in inp inn outp outn vctr vbp vcmfb vcm vdd vss calen
 x1 inp inn outp outn vctr vbp vcmfb vdd vss vhead vfoot gmcell s=0.168
 
 * rail switches
@@ -11,6 +11,14 @@ x1 inp inn outp outn vctr vbp vcmfb vdd vss vhead vfoot gmcell s=0.168
 xsf vfoot calenb vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 * head 40 um: about the same drop from vdd for the PMOS loads
 xsh vhead calen vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
+
+* rails to vcm in calibration
+* as in gm_cpl: no device has a drain-source voltage, so the cell carries no current and no Gm
+* 1 um pairs, as in gm_cpl: leakage only
+xvfn vfoot calen vcm vss sg13_lv_nmos w=1u l=0.13u
+xvfp vfoot calenb vcm vdd sg13_lv_pmos w=1u l=0.13u
+xvhn vhead calen vcm vss sg13_lv_nmos w=1u l=0.13u
+xvhp vhead calenb vcm vdd sg13_lv_pmos w=1u l=0.13u
 
 * enable inverter
 xin calenb calen vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -9,7 +9,7 @@
 * sizes and figures are in src/gm_main.sp and doc/notes/layout.md.
 
 * vs, vfoot: NMOS source rail; vhead: PMOS source rail. Bodies stay on vss and vdd, so the
-* gated cells (gm_in, gm_cpl) can cut both rails; gm_main ties them to vss and vdd
+* gated cells (gm_in, gm_cpl) can move both rails to vcm; gm_main ties them to vss and vdd
 
 * left wing: self-cascode, triode M1 under saturated M2, with M3 on V_ctr beside M1
 .subckt wing_l in out vctr vs vss s=1 w1=2u f1=1u w3=16u f3=1u w2=16u f2=1u

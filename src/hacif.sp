@@ -18,15 +18,15 @@ xrip gip vcm vss rhigh w=0.5u l=17u
 xrin gin vcm vss rhigh w=0.5u l=17u
 
 * input transconductor into a1
-xgin gip gin a1p a1n vctr vbp cmca1 vdd vss calen gm_in
+xgin gip gin a1p a1n vctr vbp cmca1 vcm vdd vss calen gm_in
 
 * resonator 1 and resonator 2
 xr1 a1p a1n b1p b1n cmoa1 cmca1 cmob1 cmcb1 vctr vbp vbn vcm q0 q1 q2 vdd vss resonator
 xr2 outp outn b2p b2n cmoa2 cmca2 cmob2 cmcb2 vctr vbp vbn vcm q0 q1 q2 vdd vss resonator
 
 * coupling: g12 from a1 to a2, g21 back from a2 to a1 with its inputs crossed
-xg12 a1p a1n outp outn vctr vbp cmca2 vdd vss calen gm_cpl
-xg21 outn outp a1p a1n vctr vbp cmca1 vdd vss calen gm_cpl
+xg12 a1p a1n outp outn vctr vbp cmca2 vcm vdd vss calen gm_cpl
+xg21 outn outp a1p a1n vctr vbp cmca1 vcm vdd vss calen gm_cpl
 
 * load balance: a 0.5 pF dummy at a1 for the output load at a2, as NMOS gate capacitance
 * (gate on the node at vcm, channel and bulk at vss): it moves -2 % and +1.5 % at ss_cold and

@@ -167,9 +167,10 @@ The filter's own mismatch moves its centre by about 1.9 MHz (one sigma) at a fix
 replica oscillator or a fixed V_ctr cannot hold the 0.4 MHz of the specification: HACIF measures
 the filter itself. A calibration runs in four steps:
 
-1. calen high cuts both supply rails of gm_in, g12 and g21 (their devices stay on the nodes, so
-   the node capacitance changes little), and a `calosc` at each of the four resonator nodes
-   sustains each resonator's oscillation at its own frequency. Its cross-coupled pair's tail is
+1. calen high moves both supply rails of gm_in, g12 and g21 to vcm, so that none of their
+   devices has a drain-source voltage: no current and no transconductance (doc/notes/cut_cells.md).
+   Their devices stay on the nodes, so the node capacitance changes little. A `calosc` at each of
+   the four resonator nodes sustains each resonator's oscillation at its own frequency. Its cross-coupled pair's tail is
    regulated by a peak detector against a reference device to 25 mV peak a side, and a one-sided
    kick from calen's own edge starts it.
 2. `sq` on a1 and on a2 limits the oscillation to a CMOS clock (r1clk, r2clk); b1 and b2 carry a

@@ -1,7 +1,8 @@
 # Calibration against a reference clock: the analog side
 
 HACIF centres itself by measuring the filter, not a replica. When calen is high, gm_in, g12 and
-g21 lose both supply rails (their devices stay on the nodes), a `calosc` at every resonator node
+g21 have both supply rails moved to vcm (their devices stay on the nodes, with no current and no
+transconductance; `doc/notes/cut_cells.md`), a `calosc` at every resonator node
 turns each resonator into an oscillator at its own frequency, and a `sq` on a1 and on a2 turns
 the two nodes into the clocks r1clk and r2clk. b1 and b2 carry the limiter's input stage
 (`sq_load`), so that all four nodes carry one load in both modes. The tuning logic counts both
