@@ -38,6 +38,10 @@ against on, inputs and outputs held at vcm.
 | ss_cold | 0.789 % | 0.789 % | 0.210 uS |
 | ff_hot | 0.520 % | 0.532 % | 0.218 uS |
 
+At the other crossings with the new cells: 0.780 % at ss_cold and 80 C, 0.500 % at ff_hot and
+0 C, and in `crossings/hacif_crossings.toml` 0.735 % (ss_cold_hv), 0.541 % (ff_hot_lv), 0.763 %
+(ss_bcs) and 0.515 % (ff_wcs).
+
 The cut |y21| is the same at every V_ctr, with the old cells too: a capacitive feed-through of
 about 0.42 fF, not a transconductance. The worst is at V_ctr 0.40 V, where the on value is
 smallest (26.6 uS at ss_cold). The row does not tell the old cells from the new ones, since
@@ -77,4 +81,9 @@ on each, which means gated variants of the wings inside gmcell, shared with the 
 The pairs are off in normal mode. The ac bench at tt is unchanged: centre error 0.00146 MHz
 (0.00143 before), gain 1.792 dB, ripple 0.573 dB, V_ctr 0.5928 V, code 5 (run ac_tt of the
 uncommitted tree of helperB). The added devices change the order of the kit's mismatch draws,
-so a mismatch sample of the same number is another chip than before.
+so a mismatch sample of the same number is another chip than before: in the same ac run at tt
+ripple_mismatch spans 0.227 to 0.764 dB over the eight samples, against 0.366 to 1.132 dB on
+d5cd308 (a run of that tree at tt on the same day), and V_ctr of sample 1 moved from 0.5949 to
+0.5789 V. That is a new draw, not a better design. res_match at tt gave 0.035 MHz, as on
+839fd2b; res_match_mismatch 0.008 to 1.552 MHz, three samples above 0.6 MHz. osc_margin at
+ss_cold 2.165 (2.166 with the old cells), cmfb_loop at tt 62.46 deg and -2.56 mV.
