@@ -16,7 +16,7 @@ xnu nd vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vctr vctr 0 0.7
 eho hx 0 vcm 0 1
 vho hx hout 0
-xh vcm vcm hout vctr 0 0 gmhalf s=1 w1=1.2u f1=0.6u w3=15u f3=7.5u w2=11u f2=5.5u w7=8.5u f7=4.25u w8=5.3u f8=2.65u
+xh vcm vcm hout vctr 0 0 h1 h2 gmhalf s=1 w1=1.2u f1=0.6u w3=15u f3=7.5u w2=11u f2=5.5u w7=8.5u f7=4.25u w8=5.3u f8=2.65u
 
 .control
 op

@@ -28,14 +28,14 @@ elp lp0 0 vref 0 1
 vlp lp lp0 0
 eln ln0 0 vref 0 1
 vln ln ln0 0
-xlp inp ln vctr 0 0 wing_l s=1 w1=1.2u f1=0.6u w3=15u f3=7.5u w2=11u f2=5.5u
-xln inn lp vctr 0 0 wing_l s=1 w1=1.2u f1=0.6u w3=15u f3=7.5u w2=11u f2=5.5u
+xlp inp ln vctr 0 0 lp1 wing_l s=1 w1=1.2u f1=0.6u w3=15u f3=7.5u w2=11u f2=5.5u
+xln inn lp vctr 0 0 ln1 wing_l s=1 w1=1.2u f1=0.6u w3=15u f3=7.5u w2=11u f2=5.5u
 erp rp0 0 vref 0 1
 vrp rp rp0 0
 ern rn0 0 vref 0 1
 vrn rn rn0 0
-xrp inp inn rn 0 0 wing_r s=1 w7=8.5u f7=4.25u w8=5.3u f8=2.65u
-xrn inn inp rp 0 0 wing_r s=1 w7=8.5u f7=4.25u w8=5.3u f8=2.65u
+xrp inp inn rn 0 0 rp2 wing_r s=1 w7=8.5u f7=4.25u w8=5.3u f8=2.65u
+xrn inn inp rp 0 0 rn2 wing_r s=1 w7=8.5u f7=4.25u w8=5.3u f8=2.65u
 
 .control
 let gdm0 = 0

@@ -32,9 +32,9 @@ ron ons calon 1k
 
 * resonator 1: gm_in and g21 drive a1, g12 reads it, the 0.5 pF dummy and wire loads
 xr1 a1p a1n b1p b1n cma1 cma1 cmb1 cmb1 vctr vbp vbn vcm q0 q1 q2 vdd 0 resonator
-xgin cmh cmh a1p a1n vctr vbp cma1 vdd 0 calcut gm_in
-xg21 cmh cmh a1p a1n vctr vbp cma1 vdd 0 calcut gm_cpl
-xg12 a1p a1n h12p h12n vctr vbp cmx1 vdd 0 calcut gm_cpl
+xgin cmh cmh a1p a1n vctr vbp cma1 vcm vdd 0 calcut gm_in
+xg21 cmh cmh a1p a1n vctr vbp cma1 vcm vdd 0 calcut gm_cpl
+xg12 a1p a1n h12p h12n vctr vbp cmx1 vcm vdd 0 calcut gm_cpl
 vh12p h12p cmh 0
 vh12n h12n cmh 0
 vx1 cmx1 0 0.62
@@ -45,8 +45,8 @@ xwa1n a1n 0 cparasitic c=30f
 
 * resonator 2: g12 drives a2, g21 reads it, the output load and wire loads
 xr2 a2p a2n b2p b2n cma2 cma2 cmb2 cmb2 vctr vbp vbn vcm q0 q1 q2 vdd 0 resonator
-xg12b cmh cmh a2p a2n vctr vbp cma2 vdd 0 calcut gm_cpl
-xg21b a2n a2p h21p h21n vctr vbp cmx2 vdd 0 calcut gm_cpl
+xg12b cmh cmh a2p a2n vctr vbp cma2 vcm vdd 0 calcut gm_cpl
+xg21b a2n a2p h21p h21n vctr vbp cmx2 vcm vdd 0 calcut gm_cpl
 vh21p h21p cmh 0
 vh21n h21n cmh 0
 vx2 cmx2 0 0.62

@@ -118,7 +118,7 @@ foreach c xgin xg21 xg12 xg12b xg21b
       let cut_rail_mv = dev
     end
   end
-  foreach n .x1.ff .x1.xhp.xl.n1 .x1.xhp.xr.n2 .x1.xhn.xl.n1 .x1.xhn.xr.n2 .x1.xrp.xl.n1 .x1.xrp.xr.n2 .x1.xrn.xl.n1 .x1.xrn.xr.n2
+  foreach n .ff .hp1 .hp2 .hn1 .hn2 .rp1 .rp2 .rn1 .rn2
     let dev = 1000*abs(v($c$n) - v(vcm))
     if dev > cut_inner_mv
       let cut_inner_mv = dev

@@ -31,7 +31,7 @@ xmp2 vcm vbp vdd vdd sg13_lv_pmos w=8.6u l=0.5u ng=5
 * quarter-size transconductor half in 1 um fingers, every terminal on vcm (M1 one 0.5 um finger,
 * M8 one 1.25 um finger); the drawn gm_main half, in wider fingers and resized to the same
 * current (src/gm_main.sp), carries 216 uA at gate voltage vcm and V_ctr 0.70 V at tt (bias_dc)
-xrep vcm vcm vcm vcm vss vss gmhalf s=0.25
+xrep vcm vcm vcm vcm vss vss rep1 rep2 gmhalf s=0.25
 * vcm decoupling
 * 1.4 pF to ground against the replica's 2-3 kOhm
 xcm vcm vss cap_cmim w=30u l=30u

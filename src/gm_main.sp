@@ -9,7 +9,7 @@
 * fingers equal the main ones at every corner; the mirror is then 1.17 x (loads 11.7 um over a
 * 10 um diode) and the fixed part 7 bias units, which keep cm_dm and the CMFB's share as they were
 .subckt gm_main inp inn outp outn vctr vbp vcmfb vdd vss
-x1 inp inn outp outn vctr vbp vcmfb vdd vss vdd vss gmcell s=1
+x1 inp inn outp outn vctr vbp vcmfb vdd vss vdd vss ff hp1 hp2 hn1 hn2 rp1 rp2 rn1 rn2 gmcell s=1
 + w1=1.2u f1=0.6u w3=15u f3=7.5u w2=11u f2=5.5u w7=8.5u f7=4.25u w8=5.3u f8=2.65u
 + kff=0.5 wd=10u fd=10u wo=11.7u fo=5.85u nu=7 fu=14u fc=4u
 .ends gm_main

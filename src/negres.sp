@@ -19,10 +19,10 @@ xr2 x n vss rhigh w=0.5u l=80u
 
 * crossed halves
 * half on n sinks from p: two copies of the replica, about 15 uA and 0.13 mS
-xhp1 n p yp vctr vss vss gmhalf s={sh}
-xhp2 n p yp vctr vss vss gmhalf s={sh}
-xhn1 p n yn vctr vss vss gmhalf s={sh}
-xhn2 p n yn vctr vss vss gmhalf s={sh}
+xhp1 n p yp vctr vss vss hp1a hp1b gmhalf s={sh}
+xhp2 n p yp vctr vss vss hp2a hp2b gmhalf s={sh}
+xhn1 p n yn vctr vss vss hn1a hn1b gmhalf s={sh}
+xhn2 p n yn vctr vss vss hn2a hn2b gmhalf s={sh}
 
 * fixed splitter fingers
 * 1 um at L 1 um, gate on the tap: about 0.4 uA a finger, weak inversion, low gds
@@ -46,7 +46,7 @@ xs2n p s2 yn vss sg13_lv_nmos w={4*wc} l={lc} ng=4
 
 * replica and return
 * replica half at the tap, one copy: about 7.5 uA
-xhr x x yr vctr vss vss gmhalf s={sh}
+xhr x x yr vctr vss vss hra hrb gmhalf s={sh}
 * replica cascode: 20 fingers, the splitter's current density
 xcr dr x yr vss sg13_lv_nmos w={nr*wc} l={lc} ng={nr}
 * return diode: 2 fingers of 1 um at L 1 um
