@@ -67,15 +67,25 @@ ff_hot, is not leakage: most likely it is the difference between the cells' own 
 the nodes when on and when cut (their devices in inversion against off), not separated further
 here, and it stays a part of the oscillation's offset from the normal-mode centre.
 
-## Still open: the inner nets of a cut cell
+## Failure: the inner nets of a cut cell left to leakage
 With the rails at vcm, the nets behind them (the feed-forward diode's net ff and the right
-wings' inner nets n2; the left wings' n1 too where V_ctr is under vcm plus a threshold) are
+wings' inner nets n2; the left wings' n1 too where V_ctr is under vcm plus a threshold) were
 touched only by devices with no gate drive, so subthreshold conduction and junction leakage set
 them. At calibration's operating point in res_cut their worst distance from vcm was 57 mV at tt
-(under 5 mV from a fresh operating point of the same circuit in a scratch run, so it depends on
-the solver's start), 168 mV at ss_cold and 1.3 mV at ff_hot (old cells: 245, 187 and 582 mV). No row sees them: the
-cut |y21| and the shifts above are the same as with the nets at vcm. The fix is a switch to vcm
-on each, which means gated variants of the wings inside gmcell, shared with the drawn gm_main.
+(under 5 mV from a fresh operating point of the same circuit in a scratch run, so it depended on
+the solver's start), 168 mV at ss_cold and 1.3 mV at ff_hot (old cells: 245, 187 and 582 mV).
+No row saw them: the cut |y21| and the shifts above were the same as with the nets at vcm. A
+low ff would also have turned the feed-forward PMOS loads on from vhead into the nodes.
+
+Fix: the nine inner nets of a cell (n1 and n2 of each of the four halves, and ff) are ports of
+wing_l, wing_r, gmhalf and gmcell, and gm_in and gm_cpl hold each at vcm in calibration with one
+0.3 um NMOS on calen; it only has to beat leakage. gm_main, bias and negres leave them internal,
+and gm_main's layout still passes DRC and LVS against the new schematic (`signoff run
+signoff/gm_main.toml`, SIGNOFF PASS). The worst inner net then sits 0.07 uV from vcm at tt,
+0.05 mV at ss_cold and 0.03 uV at ff_hot, the rails 0.006, 0.004 and 0.14 mV (res_cut at each
+corner, `signoff sim signoff/hacif.toml res_cut --corner C`, commit after the fix). The shifts
+stayed as before: -0.134 / -0.137 MHz at tt, -0.031 / -0.052 at ss_cold and -0.429 / -0.361 at
+ff_hot (V_ctr 0.70 V, code 3), and cpl_cut read 0.789 % at ss_cold and 0.520 % at ff_hot.
 
 ## Normal mode
 The pairs are off in normal mode. The ac bench at tt is unchanged: centre error 0.00146 MHz
