@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest layout signoff pending crossings gmid plots datasheet clean
+.PHONY: all setup sim test pytest layout signoff pending crossings offset-parts gmid plots datasheet clean
 
 all: sim
 
@@ -51,6 +51,14 @@ crossings: layout
 	signoff run crossings/hacif_crossings.toml -j 2 | tee build/crossings.log || status=$$?; \
 	$(PYTHON) tools/crossings_table.py build/signoff/hacif_crossings doc/crossings.md || status=1; \
 	exit $$status
+
+# the oscillation's offset split into its parts at tt, ss_cold and ff_hot, outside CI, at the
+# review's point (V_ctr 0.70 V, code 3): the table "Parts of the offset" in doc/notes/calibration.md
+offset-parts: layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim studies/offset_parts.toml offset_parts offset_mid --corner $$corner \
+	    --at vctr_set=0.70 --at code=3 --out build/offset_parts/$$corner || exit 1; \
+	done
 
 # gm/ID tables of the kit's devices, into build/gmid
 gmid:

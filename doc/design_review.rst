@@ -4,7 +4,8 @@ HACIF design review
 The plan was reviewed before design by reading and arithmetic, and the plan was fixed. A
 second reading added the cases R10 to R12, a reading of the landed benches R13 to R17, and the
 first corner runs R18 to R20; R21 and R22 came with the time step and the layout. The self-tuning
-plan was reviewed the same way (T1 to T5). Each row names the failing case, its severity, the
+plan was reviewed the same way (T1 to T5), and the landing of its analog side (V1 to V8; V5 and V9,
+CI's CPU, follow with their own change). Each row names the failing case, its severity, the
 fix, and the bench, row or run that covers it. "Pending" rows are listed in ``signoff/pending``.
 
 .. list-table::
@@ -289,3 +290,66 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - The short route in ``benches/cal.inc`` (rows ``cal_centre`` and the cases above); its CPU
        in the README. The assembled run and its wiring fault are not built yet
        (``signoff/pending``).
+   * - V1
+     - Nets that only off devices touch: with calen low the inner nets of calosc, sq and sq_load;
+       with calen high vfoot, vhead and the nets behind them in gm_in, g12 and g21. Leakage
+       alone set them, the benches needed generated node guesses and 100 MOhm on every node, and
+       operating points fell back to the transient one.
+     - major
+     - A small switch or a path to a rail, a bias or the common-mode tap on each such net, in the
+       block's own file (``src/calosc.sp``, ``src/sq.sp``, ``src/sq_load.sp``, ``src/gm_in.sp``,
+       ``src/gm_cpl.sp``); the node guesses of the blocks and the shunt removed. Each AC run and
+       operating point of the search and of the cal decks checks the filter's working state.
+     - Each net's driving-point resistance in ``doc/notes/defined_states.md``; the cut cells'
+       rails and inner nets against vcm printed by ``res_cut`` (``doc/notes/cut_cells.md``);
+       rows ``state_ac`` and ``cal_state_cm``; signoff's notes of the CI run in the README.
+       Operating points that still fall back are listed in ``doc/notes/defined_states.md``.
+   * - V2
+     - The oscillation's offset from the normal-mode centre moves with process and supply:
+       -0.368 MHz at ff_hot against -0.012 at tt.
+     - major
+     - The offset split into its parts at tt, ss_cold and ff_hot (``benches/offset_parts.sp``,
+       ``benches/offset_mid.sp``, ``make offset-parts``). The largest part of its spread was the
+       cut of g12 and g21: their feed-forward replica, drawn at the kit's minimum width, made
+       each cell push common-mode current that the resonators' CMFB took from gm_main, and the
+       cut moved that operating point. gm_cpl's replica at kff 1 (``src/gm_cpl.sp``).
+     - Table "Parts of the offset" in ``doc/notes/calibration.md``; rows ``osc_offset`` and
+       ``cal_centre`` at every corner, both temperature crossings and both supply crossings
+       (``_fast_low_supply``, ``_slow_high_supply``).
+   * - V3
+     - The SAR stops up to one code below the target.
+     - minor
+     - Withdrawn (see V6): the floor rule stays.
+     - -
+   * - V4
+     - The V_ctr net's gate current behind the DAC's resistance offsets the centre: 0.41 uA at
+       ss_cold.
+     - major
+     - The 0.41 uA was the benches' 100 MOhm shunt on the models' inner gate nodes; without it
+       the pin draws nA. The short route drives V_ctr from vdac through the selector ``vsel``
+       and measures the drop instead of assuming it.
+     - ``vctr_pin_ua``, ``vctr_drop_cal_mv`` and ``vctr_drop_norm_mv`` printed by the ``cal``
+       bench at every corner; the README's pin table. The drift rows that carry the drop over
+       temperature and supply are listed in ``signoff/pending`` (``cal_drift``).
+   * - V6
+     - V3's nearer-count step would make met rows fail while the offset stands.
+     - blocker
+     - V3 withdrawn; the floor rule stays.
+     - Rows ``cal_centre`` at every corner and crossing as they stand.
+   * - V7
+     - With vdac driving V_ctr the short route read unsettled lines and the wrong mode.
+     - major
+     - A code step in the cal transient; each window starts after V_ctr settles to 0.5 LSB and
+       is paired with its mean V_ctr; each trial code's calibration V_ctr is the DAC's unloaded
+       output less the drop measured in the first window; the final AC in normal mode with the
+       DAC driving (``benches/cal.inc``, ``benches/cal_sar.inc``).
+     - Rows ``cal_centre`` and ``cal_state_cm``; ``vctr_settle_lsb`` printed by the ``cal``
+       bench; ``tests/test_cal_sar.py``.
+   * - V8
+     - A cut cell whose rails are merely tied can still couple the resonators: vfoot pulled to
+       vss leaves g12's and g21's NMOS halves conducting.
+     - major
+     - Both rails and the cell's inner nets held at vcm in calibration, so that no device has a
+       drain-source voltage (``src/gm_in.sp``, ``src/gm_cpl.sp``).
+     - Row ``cpl_cut`` on ``gm_cpl_cut`` (every corner; at most 1 %); planted fault
+       ``tests/faults/cpl_foot_to_vss.patch`` (vfoot to vss) caught by it.

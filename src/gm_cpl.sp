@@ -4,7 +4,17 @@
 * calen high moves both rails to vcm (calibration), so the resonators oscillate apart; the
 * devices, and so the capacitance on both nodes, stay
 .subckt gm_cpl inp inn outp outn vctr vbp vcmfb vcm vdd vss calen
+* replica at kff 1 with its diode at 20 um (4 x the default's ratio, the loads as they are), so
+* the mirror gives the same output current: at the default kff 0.25 the replica's devices fell
+* under the kit's 0.15 um minimum (s kff w1 = 0.03 um) and, drawn at the minimum, carried more
+* than their share; the cell then pushed 14 uA of common-mode current into the nodes (ff_hot,
+* V_ctr 0.70 V, CMFB gate at 0.94 V), which the resonator's CMFB took back from gm_main, and
+* cutting the cell in calibration moved that operating point and each resonance by -0.36 to
+* -0.43 MHz at ff_hot against -0.13 at tt (res_cut, doc/notes/cut_cells.md). At kff 1 the cell
+* pushes 7.8 uA, and the cut moves each resonance by -0.08 to -0.18 MHz at ff_hot and -0.12 at
+* tt (kff 0.5 left -0.09 to -0.19 and -0.09). It costs 14 uA a cell (57 to 71 uA there).
 x1 inp inn outp outn vctr vbp vcmfb vdd vss vhead vfoot ff hp1 hp2 hn1 hn2 rp1 rp2 rn1 rn2 gmcell s=0.0667
++ kff=1 wd=20u
 
 * rail switches
 * foot 10 um and head 20 um: the cell's 0.05 mA drops about 1.5 mV on each

@@ -179,14 +179,63 @@ itself moves the oscillators' frequencies: at tt with KLU a 50 ps step moved osc
 -0.012 to +0.031 MHz. The target is set with the bench's own step, so what reaches the rows is
 the change of that error between corners, not the error itself.
 
-## Open: osc_offset at fast process
+## Parts of the offset
 
-The oscillation's offset from the normal-mode centre is not one constant over the corners. At
-80 MHz it is -0.40 MHz at tt (the offset the target absorbs), about -0.77 MHz at ff_hot and
-about -0.21 MHz at ss_cold and 80 C, so `osc_offset` misses -0.2 MHz at ff_hot and at ff, 0 C
-(figures in `signoff/pending` and the README's results). The calibrated centre still meets its
-0.3 MHz there, only because the SAR keeps the largest code whose count is below the target,
-which leaves the oscillation up to one code step (about 0.07 MHz at ff_hot) below it.
+The oscillation's offset from the normal-mode centre, split at the review's point (V_ctr 0.70 V
+from the pin, trim code 3) at tt, ss_cold and ff_hot, in MHz. `benches/offset_parts.sp` holds the
+two resonators with gm_in, g12 and g21 and the calibration blocks as in the filter (the far sides
+of the couplings at vcm) and gives each resonator's own frequency (the peak of its node's
+response to a small current) with the cut cells on, then cut, and the two oscillators' mean
+frequency in calibration (20 periods from 1.1 us) with its amplitude; `benches/offset_mid.sp`
+gives the whole filter's coupled response in normal mode at the same point, whose -3 dB
+midpoint is the normal-mode centre. The columns:
+
+- own frequency: the mean of the two resonators' own frequencies, cells on;
+- cut cells: that mean with gm_in, g12 and g21 cut, less the same with them on (oscillators off);
+- pull: the oscillators' mean frequency less the resonators' own with the cells cut;
+- midpoint: the own frequency, cells on, less the coupled response's -3 dB midpoint;
+- V_ctr drop: the change of the DAC's drop between the modes, from the `cal` runs (under 0.05 mV
+  at every corner, `doc/notes/calibration.md` above), times the slope: under 0.01 MHz, so it has
+  no column;
+- offset: oscillation less midpoint, the sum of the three parts;
+- amplitude: peak a side of the larger oscillator.
+
+Runs: `make offset-parts` (`signoff sim studies/offset_parts.toml offset_parts offset_mid --corner
+C --at vctr_set=0.70 --at code=3`), schematic with gm_main extracted. "d5cd308": that commit with
+the two benches added; "rails at vcm": commit f96c2eb (cut cells' rails and inner nets at vcm,
+calibration blocks' nets driven, no shunt); "gm_cpl kff 1": the same with gm_cpl's replica at
+kff 1 (`src/gm_cpl.sp`), the design as it stands.
+
+| corner | design | own frequency | cut cells | pull | midpoint | offset | amplitude |
+|---|---|---|---|---|---|---|---|
+| tt | d5cd308 | 89.208 | -0.135 | -0.125 | -0.168 | -0.428 | 24.8 mV |
+| tt | rails at vcm | 89.210 | -0.134 | -0.128 | -0.149 | -0.411 | 24.8 mV |
+| tt | gm_cpl kff 1 | 89.151 | -0.119 | -0.127 | -0.152 | -0.398 | 24.8 mV |
+| ss_cold | d5cd308 | 79.351 | -0.043 | -0.117 | -0.199 | -0.359 | 21.0 mV |
+| ss_cold | rails at vcm | 79.353 | -0.042 | -0.119 | -0.116 | -0.278 | 21.0 mV |
+| ss_cold | gm_cpl kff 1 | 79.376 | -0.098 | -0.119 | -0.123 | -0.341 | 21.0 mV |
+| ff_hot | d5cd308 | 98.873 | -0.583 | -0.168 | -0.102 | -0.854 | 30.7 mV |
+| ff_hot | rails at vcm | 98.867 | -0.388 | -0.164 | -0.270 | -0.823 | 30.7 mV |
+| ff_hot | gm_cpl kff 1 | 98.556 | -0.129 | -0.164 | -0.207 | -0.500 | 30.7 mV |
+
+The target absorbs the offset at tt (-0.40 MHz); osc_offset is what is left. At d5cd308 the cut
+cells were the largest part and most of its spread: -0.58 MHz at ff_hot against -0.14 at tt. The
+review read it as the leakage-set rails. Holding the rails and the inner nets at vcm
+(`doc/notes/cut_cells.md`) took 0.19 MHz of it at ff_hot and nothing at tt; the midpoint moved
+too, since the same change removed the benches' 100 MOhm shunt from every node
+(`doc/notes/defined_states.md`), so the offset at ff_hot hardly changed. The rest of the cut
+came from g12 and g21 alone (`benches/res_cut.sp` with one kind of cell cut at a time, ff_hot:
+cutting g21 moved resonator 1 by -0.46 MHz, g12 resonator 2 by -0.53 MHz, gm_in resonator 1 by
+-0.01 MHz; a coupling cell's input side moved the other way, +0.11 MHz). Their feed-forward
+replica at the default kff 0.25 is drawn at the kit's minimum width (0.15 um for 0.03 um) and
+carries more than its share, so each cell pushed 14 uA of common-mode current into the nodes
+(ff_hot, V_ctr 0.70 V); the resonator's CMFB took it back from gm_main, and the cut moved that
+operating point and the resonance with it. Attempt 3, gm_cpl's replica at kff 1 with its diode
+at 4 x (7.8 uA pushed, 14 uA more supply a cell), brought the cut part to -0.10 to -0.13 MHz at
+all three corners and the offset's spread from 0.50 to 0.16 MHz. What is left at ff_hot is the
+midpoint (-0.21 MHz, the coupled response against its resonators at a higher kQ) and the pull
+(-0.16 MHz, the oscillators' pairs at a larger amplitude). The calibrated rows at every corner
+and crossing are in the README's results, from the CI run.
 
 At one corner the offset changes little with V_ctr. With the bench's V_ctr forced and the mean
 of the four clock readings taken against the centre of an AC run at the same V_ctr (tt, sparse
@@ -200,16 +249,23 @@ solver, scratch copies of the benches of commit 4e0a91b):
 | 0.97 V | 101.53 MHz | -0.353 MHz (-0.35 %) |
 
 So the spread over the corners comes from process and temperature, not from where V_ctr sits.
-The oscillator cells' own pull on one resonator (on at amplitude against off) spans only -0.17
-to +0.02 MHz over five conditions (`doc/notes/calosc.md`); the rest lies in what changes between
-the modes: the cut cells gm_in, g12 and g21 (on in normal mode, off in calibration) and the
-coupled response's centre against the mean of its resonators. The parts are not separated yet.
+
+Attempts on osc_offset at fast process:
 
 Attempt 1 (the a and b cells of each resonator sharing the integrator output h, so that the two
 tails follow one drive): ff_hot -0.289 MHz (from -0.366), tt +0.032 MHz, the same codes, with
 amplitudes 29.7 to 32.4 mV at ff_hot and 23.9 to 25.9 mV at tt. It was not kept: each cell's
 integrator input c still needs its own current balance, and the cells sharing c as well failed
 over the mismatch samples (`doc/notes/calosc.md`).
+
+Attempt 2 (the cut cells' rails and inner nets at vcm): osc_offset -0.272 MHz at ff_hot and
+-0.360 at ff and 0 C (`signoff sim signoff/hacif.toml cal --corner ff_hot --samples 0` on commit
+f96c2eb).
+
+Attempt 3 (gm_cpl's replica at kff 1, kept): osc_offset -0.029 MHz at ff_hot, -0.196 at ff and
+0 C, +0.001 at ff_hot and 1.08 V, +0.008 at tt, +0.079 at tt and 80 C, +0.114 at ss_cold and
++0.058 at ss_cold and 80 C (the same command at each corner, the uncommitted tree after
+f96c2eb with the change).
 
 ## Failure: three block benches lost their rows
 
