@@ -223,8 +223,12 @@ meas tran pp_b2 pp vd_b2 from=1.18u to=1.27u
 let osc_amp_min_mv = 250*min(min(pp_a1, pp_b1), min(pp_a2, pp_b2))
 let osc_amp_max_mv = 250*max(max(pp_a1, pp_b1), max(pp_a2, pp_b2))
 
-* SAR on the two lines, the DAC unloaded and the pin holding the filter at the found V_ctr
+* SAR on the two lines, the DAC unloaded and the pin holding the filter at the found V_ctr.
+* calen's waveform back to low, like its dc value: an op that falls back to ngspice's transient
+* operating point takes each source's waveform at time 0, not its dc value (the bits' too,
+* benches/cal_bits.inc)
 alter vmans dc = $&vdd_v
+alter @vcals[pwl] = [ 0 0 1 0 ]
 .include cal_sar.inc
 
 * normal mode with the DAC driving V_ctr at the selected code: centre from the -3 dB edges, and

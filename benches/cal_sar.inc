@@ -1,5 +1,6 @@
 * HACIF calibration SAR on the oscillators' lines, as the tuning logic runs it
-* The deck provides the bit sources vds0..vds9 of a DAC whose output is the net dacout, unloaded
+* The deck provides the bit sources vds0..vds9 (each with a pwl waveform, which cal_bits.inc sets
+* to the bit with the dc value) of a DAC whose output is the net dacout, unloaded
 * while these operating points run (normal mode, V_ctr from the pin), the state check's node names
 * (benches/state.inc), and the vectors f1a, f2a (each clock's frequency in the first window, at
 * its mean V_ctr cal_va), cal_s1, cal_s2 (their slopes), cal_code_a (the first window's code),

@@ -24,8 +24,11 @@ def expected(f1a, f2a, s1, s2, target, lsb=1e-3, va=0.47, code_a=185):
     return max(below) if below else 0
 
 
-def run(tmp_path, f1a, f2a, s1, s2, target, lsb="1m", va=0.47, code_a=185, cmoff=0):
-    """Runs the SAR include on the toy; returns its printed figures by name."""
+def run(tmp_path, f1a, f2a, s1, s2, target, lsb="1m", va=0.47, code_a=185, cmoff=0, stale=False):
+    """Runs the SAR include on the toy; returns its printed figures by name. stale: the bit sources
+    keep the calibration transient's step from code a to code a + 50 as their waveform, and every
+    operating point goes straight to ngspice's transient operating point, which takes each source's
+    waveform at time 0 rather than its dc value."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     text = (CASES / "cal_sar_toy.sp").read_text()
@@ -34,6 +37,14 @@ def run(tmp_path, f1a, f2a, s1, s2, target, lsb="1m", va=0.47, code_a=185, cmoff
     for name, value in values:
         text, count = re.subn(rf"^let {name} = \S+$", f"let {name} = {value}", text, flags=re.MULTILINE)
         assert count == 1, name
+    if stale:
+        a, b = code_a, code_a + 50
+        steps = [f"alter @vds{k}[pwl] = [ 0 {a >> k & 1} 0.84u {a >> k & 1} 0.841u {b >> k & 1} ]"
+                 for k in range(10)]
+        mark = ("* (a case may leave the calibration transient's code step on the bit sources "
+                "here)\n")
+        assert mark in text
+        text = text.replace(mark, "\n".join(steps + ["optran 0 0 0 100n 10u 0"]) + "\n")
     text = text.replace(".param lsb=1m", f".param lsb={lsb}").replace(".param cmoff=0", f".param cmoff={cmoff}")
     text = text.replace("../../benches/cal_sar.inc", str(CASES.parent.parent / "benches" / "cal_sar.inc"))
     deck = tmp_path / "toy.sp"
@@ -104,3 +115,11 @@ def test_operating_point_off_state(tmp_path):
     print("resonator 1 at 300 mV from vcm in the SAR's operating points: the state figure shows it")
     got = run(tmp_path, 70.0123e6, 70.0123e6, 100e6, 100e6, 3200, cmoff=0.3)
     assert abs(got["cal_state_cm_mv"] - 300) < 1e-6
+
+
+def test_transient_operating_point_after_the_step(tmp_path):
+    print("the code step left on the bit sources and every op through the transient operating point:")
+    print("each trial still reads its own code, 284, not code a's output at every trial (code 1023)")
+    got = run(tmp_path, 70.0123e6, 70.0123e6, 100e6, 100e6, 3200, stale=True)
+    assert got["cal_code"] == expected(70.0123e6, 70.0123e6, 100e6, 100e6, 3200) == 284
+    assert abs(got["cal_vdac_v"] - 0.584) < 1e-6 and got["cal_sar_ok"] == 1

@@ -1,16 +1,17 @@
 * calibration SAR toy: a linear DAC from 0.3 V in 1 mV steps, two oscillator lines
+* bit sources with a waveform, as in benches/cal.inc, where they carry the calibration's code step
 .param lsb=1m
 .param cmoff=0
-vds0 ds0 0 0
-vds1 ds1 0 0
-vds2 ds2 0 0
-vds3 ds3 0 0
-vds4 ds4 0 0
-vds5 ds5 0 0
-vds6 ds6 0 0
-vds7 ds7 0 0
-vds8 ds8 0 0
-vds9 ds9 0 0
+vds0 ds0 0 dc 0 pwl(0 0 1 0)
+vds1 ds1 0 dc 0 pwl(0 0 1 0)
+vds2 ds2 0 dc 0 pwl(0 0 1 0)
+vds3 ds3 0 dc 0 pwl(0 0 1 0)
+vds4 ds4 0 dc 0 pwl(0 0 1 0)
+vds5 ds5 0 dc 0 pwl(0 0 1 0)
+vds6 ds6 0 dc 0 pwl(0 0 1 0)
+vds7 ds7 0 dc 0 pwl(0 0 1 0)
+vds8 ds8 0 dc 0 pwl(0 0 1 0)
+vds9 ds9 0 dc 0 pwl(0 0 1 0)
 bdac dacout 0 v = 0.3 + {lsb}*(v(ds0) + 2*v(ds1) + 4*v(ds2) + 8*v(ds3) + 16*v(ds4) + 32*v(ds5) + 64*v(ds6) + 128*v(ds7) + 256*v(ds8) + 512*v(ds9))
 rload dacout 0 1meg
 
@@ -66,6 +67,7 @@ let cal_vdac_v = 0
 let cal_vcal_v = 0
 let state_now_mv = 0
 let cal_state_cm_mv = 0
+* (a case may leave the calibration transient's code step on the bit sources here)
 .include ../../benches/cal_sar.inc
 print cal_code
 print cal_vdac_v

@@ -179,6 +179,77 @@ itself moves the oscillators' frequencies: at tt with KLU a 50 ps step moved osc
 -0.012 to +0.031 MHz. The target is set with the bench's own step, so what reaches the rows is
 the change of that error between corners, not the error itself.
 
+## Failure: the SAR read code a's DAC output at fast process, 1.08 V and 80 C
+
+`signoff sim signoff/hacif.toml cal --corner ff_hot --samples 0 --at vdd=1.08` (row
+`cal_centre_fast_low_supply`, at most 0.3 MHz; gm_main extracted, the other blocks schematic,
+commit f96c2eb) read cal_centre 22.79 MHz. The search centred the filter (V_ctr 0.5471 V, 0.038
+MHz off), and the transient gave good lines (window a 77.65 MHz at 0.5273 V, window b 81.3 MHz
+at 0.5674 V, drop in calibration 0.08 mV), but the SAR ended at code 1019, and the final AC
+with the DAC driving sat at V_ctr 1.021 V with `vctr_drop_norm_mv` -494.
+
+Cause: the bench. The bit sources carry the transient's code step as their waveform (code a,
+326, until 0.84 us, then code b), and the SAR set each trial only as their dc value. An `op`
+uses the dc value, but ngspice's transient operating point, which it falls back to when Newton
+and source stepping fail, takes each source's waveform at time 0 (a source `dc 1 pwl(0 0.3 1
+0.3)` on a resistor reads 1 V from a plain `op` and 0.3 V after `optran 0 0 0 100n 10u 0`). Here
+11 of the SAR's 12 operating points fell back, so the DAC held code a in each: at trial codes
+326, 512, 768 and 1019 alike the bit sources and the DAC's bit pins were code a's (bits 8, 6, 2
+and 1), its ladder nodes did not move (n0 0.3264 V, n8 0.6075 V, the MSB leg l9 at 0 V), and
+dacout read 0.5274 V, code a's output (0.5272 V on the transfer); manual was at 1.08 V, the
+selector's inverse at 0 V, and V_ctr 0.5471 V from the pin (a scratch copy of the run's deck with
+the search and the transient left out, one `op` a trial). Each trial's V_ctr was thus window a's,
+each count window a's 77.65 MHz against the target's 79.6 MHz, and every bit was kept but bit 2,
+whose operating point converged by source stepping. The final AC's operating point converged
+too, at code 1019; the drop of -494 mV is code a's output from the SAR's last, fallen-back
+operating point less the V_ctr of code 1019. At 0 C and 1.08 V, and at 1.32 V, the SAR's
+operating points converge, and the same deck gave cal_centre 0.121 MHz at 0 C.
+
+Why they fall back there: the node guess (`benches/nodeset_filter.inc`) follows the supply
+alone, fitted through ss_cold at 1.08 V, tt at 1.2 V and ff_hot at 1.32 V, so at 1.08 V it
+guesses the slow corner's state: vcm 0.640 V, vbp 0.421 V, vbn 0.474 V and the CMFB controls
+0.346 V, where fast process at 80 C and 1.08 V sits at 0.496, 0.536, 0.361 and 0.515 to 0.541 V
+(the transient's operating point at code a), 0.11 to 0.19 V off on every guessed net. Newton
+from there did not converge within itl1's 2000 iterations, and source stepping failed. The
+search's AC runs fell back in 12 of 15 as well, harmlessly, since in the search every source's
+waveform equals its dc value. The guess is left
+as it is (`doc/notes/operating_point.md`); each fallback costs time, not accuracy, once the
+sources agree.
+
+Fix: `benches/cal_bits.inc` sets each bit source's waveform to the trial bit as well as its dc
+value (`benches/cal_step.inc` lays its step over that for the transient), and `benches/cal.inc`
+sets calen's waveform back to low before the SAR, so that an operating point found either way
+holds the trial code in normal mode. The SAR's toy case (`tests/test_cal_sar.py`) now runs once
+with the step left on the bit sources and every `op` sent straight to the transient operating
+point: code 284 as the brute force gives, and 1023 with the old `cal_bits.inc`.
+
+Runs after the fix (`signoff sim signoff/hacif.toml cal --corner C --samples 0 [--at vdd=1.08]
+--out /work/runs/A/NAME`, gm_main extracted, the other blocks schematic, the uncommitted tree on
+f96c2eb; transient fallbacks counted in the whole log):
+
+| run (NAME), case | code a / code | drop in cal / normal | fallbacks: search, after it | cal_centre | osc_offset | state |
+|---|---|---|---|---|---|---|
+| cal_ff_lv, ff_hot, 1.08 V (80 C) | 326 / 356 | 0.077 / 0.100 mV | 12 of 15, 12 | 0.115 MHz | -0.106 MHz | 2.6 mV |
+| cal_ff_lv, ff_hot, 1.08 V, 0 C | 224 / 253 | 0.028 / 0.036 mV | 0, 0 | 0.121 MHz | -0.234 MHz | 3.2 mV |
+| cal_tt, tt | 309 / 334 | 0.031 / 0.039 mV | 0, 0 | 0.032 MHz | -0.019 MHz | 2.9 mV |
+| cal_tt, tt, 80 C; 0 C | 441; 300 | | 0, 0 | 0.046; 0.073 MHz | +0.052; -0.064 MHz | 2.4; 2.9 mV |
+| cal_tt, tt, 1.08 V; 1.32 V | 465; 239 | | 0, 0 | 0.005; 0.066 MHz | +0.007; -0.074 MHz | 5.7; 0.5 mV |
+
+The failing case now selects code 356 (V_ctr 0.5488 V in normal mode); the command's second
+run at 80 C gave the same figures. At 0 C and 1.08 V the figures are those of the run before the fix, whose operating
+points did not fall back either (cal_centre 0.121 MHz, osc_offset -0.234 MHz: the open item
+below). No tt run stepped or fell back, so every operating point there took the dc values as
+before and the fix cannot move a tt figure; tt reads 0.032 MHz at code 334, against 0.054 MHz at
+code 333 in the table above (commit 6c5871f), a change from the 14 commits between, not from
+this fix.
+
+The guess is the cause of the fallback: the scratch copy with vcm, vbp and vbn guessed at 0.496,
+0.536 and 0.361 V and the CMFB controls at 0.53 V converged by Newton alone at all four trial
+codes (no stepping, no fallback), where the supply's fit fell back at each. A guess that follows
+process and temperature as well as the supply would spare the fast, low-supply case its 24
+fallbacks (12.5 and 13.1 minutes of wall time for its two runs, against 5.7 minutes at 0 C and 5.3
+to 6.4 minutes for each tt run, on the shared machine); it is left for the node guess's own note.
+
 ## Open: osc_offset at fast process
 
 The oscillation's offset from the normal-mode centre is not one constant over the corners. At
