@@ -167,8 +167,10 @@ The filter's own mismatch moves its centre by about 1.9 MHz (one sigma) at a fix
 replica oscillator or a fixed V_ctr cannot hold the 0.4 MHz of the specification: HACIF measures
 the filter itself. A calibration runs in four steps:
 
-1. calen high moves both supply rails of gm_in, g12 and g21 to vcm, so that none of their
-   devices has a drain-source voltage: no current and no transconductance (doc/notes/cut_cells.md).
+1. calen high moves both supply rails of gm_in, g12 and g21 and every net behind them to vcm, so
+   that none of their devices has a drain-source voltage: no current and no transconductance
+   (doc/notes/cut_cells.md). gm_cpl's feed-forward replica is sized so that the cell carries
+   little common-mode current, and cutting it leaves the resonators' operating point in place.
    Their devices stay on the nodes, so the node capacitance changes little. A `calosc` at each of
    the four resonator nodes sustains each resonator's oscillation at its own frequency. Its cross-coupled pair's tail is
    regulated by a peak detector against a reference device to 25 mV peak a side, and a one-sided
@@ -182,15 +184,19 @@ the filter itself. A calibration runs in four steps:
    offset from the normal-mode centre measured at tt.
 4. calen low returns the filter to normal mode at the code's V_ctr.
 
-`vdac` is an R-2R ladder on rhigh with binary-weighted switches, 0.27 vdd to 0.95 vdd. CI takes a
-short route (`benches/cal.inc`, `doc/notes/calibration.md`), since a whole calibration would take
-an estimated three hours of ngspice: the bench's own search, one calibration transient with a V_ctr step
-halfway (each clock read over five periods on each side of the step gives each oscillator's line),
-the SAR on the two lines through the DAC's own transfer, and an AC run in normal mode at the
-selected code. The results are in the second table under Results: the calibrated centre is met
-at every corner, crossing, mismatch sample and with a tone on the input, while the oscillation's
-offset from the centre (one constant cannot absorb it at fast process) and the oscillators'
-amplitude over mismatch are open.
+`vdac` is an R-2R ladder on rhigh with binary-weighted switches, 0.27 vdd to 0.95 vdd; the
+selector `vsel` (two CMOS transmission gates) gives V_ctr from the vctr pin with manual high and
+from the DAC with manual low. Every net of every block is driven in both modes
+(doc/notes/defined_states.md). CI takes a short route (`benches/cal.inc`,
+`doc/notes/calibration.md`), since a whole calibration would take an estimated three hours of
+ngspice: the bench's own search, one calibration transient with the DAC driving V_ctr and a code
+step halfway (each clock read over five periods in each window, after V_ctr has settled, paired
+with the window's mean V_ctr, gives each oscillator's line), the SAR on the two lines through the
+DAC's own unloaded transfer less the drop measured in calibration, and an AC run in normal mode
+with the DAC driving V_ctr at the selected code. Every operating point and AC run of the search
+and of the SAR checks that the filter sits in its working state. The results are in the second
+table under Results; the oscillation's offset from the normal-mode centre is split into its parts
+in doc/notes/calibration.md ("Parts of the offset").
 
 ## Logic
 

@@ -80,7 +80,7 @@ Fallbacks to the transient operating point:
   ss_cold and ff_hot in CI, not at tt). Its cause is outside these blocks: the same deck with
   gm_in, g21 and g12 given calen low found every operating point without the fallback, and with
   the two bench cells removed it still fell back. The bench holds gm_in, g21 and g12 cut (calen
-  high), whose inner nets are still left to leakage (design review V1). No guess or shunt was
+  high), whose inner nets were then still left to leakage (design review V1). No guess or shunt was
   added there.
 
 ## Effect on the figures
@@ -90,3 +90,29 @@ tree of d5cd308 with the guesses but without the shunt gives 2.18 dB. 10 nS on e
 filter, not only on the four resonator nodes, loaded it by that much; every row stayed met.
 sq_off at ss_cold printed 0.13 nA before and after; signoff read so small a figure as a unit
 error ("not measured") until the bench declared `as_printed = ["idd_off_ua"]`.
+
+## After the cut cells' inner nets were driven
+The cut cells' rails and inner nets are now held at vcm as well (`doc/notes/cut_cells.md`).
+Operating points that still fall back to the transient one, and what was found (scratch copies
+of the signoff runs' decks, one `op` each, ngspice by hand):
+
+- osc_margin at ff_hot: still falls back in both of its operating points (commit 6c92ee3). With
+  gm_in, g21 and g12 at calen low it does not; with gm_in alone cut it falls back once, with g12
+  alone cut not at all. Node guesses at vcm on every net of the three cells, KLU, and gmin
+  stepping each left it falling back. Cause not found; the transient operating point gives the
+  row's figure (2.74 against at least 1.5).
+- The filter at ss_cold and 1.32 V (the slow, high-supply crossing), with V_ctr 0.70 V: every
+  operating point falls back, with the node guesses as they are, with guesses set to the
+  solution's own values (vcm 0.643 V, vbp 0.658 V, CMFB controls 0.630 to 0.636 V), with none,
+  with KLU and with gmin stepping; gm_cpl's replica at kff 0.25 or 1 alike. Newton's first
+  iterations run to NaN (`optran` shortened to expose it: a singular matrix at an internal node
+  of the CMFB's rppd and NaN on the kit resistors' thermal nodes). With the four calosc cells
+  removed it converges by Newton; removing their pair, detector, returns or control device
+  alone does not. A 10 GOhm shunt on every node (`rshunt=1e10`) converges it too; it was not
+  added, since it would hide a net that only off devices touch. One AC run of the ac bench's
+  search there then failed its transient operating point as well ("timestep too small"), so the
+  rows at that crossing are listed in `signoff/pending` until the cause is found.
+- The node guesses (`benches/nodeset_filter.inc`) follow the supply only: at fast process and
+  1.08 V they guessed the slow corner's bias 0.11 to 0.19 V off, and every operating point of the
+  SAR fell back there (`doc/notes/calibration.md`); guesses at that corner's own values
+  converged by Newton. With gm_cpl's replica at kff 1 the same case converged without them.
