@@ -352,4 +352,6 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - Both rails and the cell's inner nets held at vcm in calibration, so that no device has a
        drain-source voltage (``src/gm_in.sp``, ``src/gm_cpl.sp``).
      - Row ``cpl_cut`` on ``gm_cpl_cut`` (every corner; at most 1 %); planted fault
-       ``tests/faults/cpl_foot_to_vss.patch`` (vfoot to vss) caught by it.
+       ``tests/faults/cpl_inner_to_vss.patch`` (the cut cell's inner nets held at vss, so that
+       its cascodes conduct) caught by it. A fault with vfoot alone at vss no longer couples
+       once the inner nets sit at vcm (``doc/notes/cut_cells.md``).

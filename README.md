@@ -43,85 +43,100 @@ datasheet.
 
 | row (specification) | limit | worst over tt, ss_cold, ff_hot | at | netlist | status |
 |---|---|---|---|---|---|
-| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 1.72 dB | tt | extracted gm_main | met |
-| the same at every corner | 0 to 6 dB | 1.72 dB (up to 2.22) | tt | extracted gm_main | met |
-| centre error after the V_ctr search | at most 0.4 MHz | 0.009 MHz | ff_hot | extracted gm_main | met |
-| gain at 80 MHz | 0 to 6 dB | 1.79 dB (up to 2.28) | tt | extracted gm_main | met |
-| ripple over 78 to 82 MHz | at most 1 dB | 0.66 dB | ss_cold | extracted gm_main | met |
-| rejection at 60 MHz | at least 24 dB | 33.5 dB | ff_hot | extracted gm_main | met |
-| rejection at 100 MHz | at least 24 dB | 29.2 dB | ff_hot | extracted gm_main | met |
-| IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -44.5 dBc | ss_cold | extracted gm_main | met |
-| IM3 over 8 fixed-seed mismatch samples | at most -40 dBc | -44.6 dBc | tt sample 2 | extracted gm_main | met |
-| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 114.5 nV/rtHz | ff_hot | extracted gm_main | met |
-| supply current, idle after power-up | at most 4.2 mA | 2.94 mA | tt | extracted gm_main | met |
-| node common mode 1 us after the supply ramp | at most 60 mV | 6.8 mV | ff_hot | extracted gm_main | met |
-| common-mode loop phase margin | at least 50 deg | 67.1 deg | ss_cold | extracted gm_main | met |
-| ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -27.5 dB | ss_cold | extracted gm_main | met |
-| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -61.4 dB | ss_cold | extracted gm_main | met |
-| model IM3 against the transistors, typical two-tone point | at most 3 dB | 0.41 dB (model -50.10, transistors -50.51 dBc) | tt | model | met |
-| stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -33.2 dBc (-38.5 at best) | ss_cold | extracted gm_main | missed |
-| stretch: noise at tt | at most 120 nV/rtHz | 104.2 nV/rtHz | tt | extracted gm_main | met |
+| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 2.11 dB | tt | extracted gm_main | met |
+| the same at every corner | 0 to 6 dB | 2.11 dB (up to 2.52) | tt | extracted gm_main | met |
+| centre error after the V_ctr search | at most 0.4 MHz | 0.010 MHz | ff_hot | extracted gm_main | met |
+| the same at fast process, 1.08 V, 80 C; slow process, 1.32 V, 0 C | at most 0.4 MHz | 0.040 MHz; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | extracted gm_main | met; open (pending) |
+| gain at 80 MHz | 0 to 6 dB | 2.18 dB (up to 2.62) | tt | extracted gm_main | met |
+| ripple over 78 to 82 MHz | at most 1 dB | 0.64 dB | ss_cold | extracted gm_main | met |
+| the same at the two supply crossings | at most 1 dB | 0.68 dB; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | extracted gm_main | met; open (pending) |
+| rejection at 60 MHz | at least 24 dB | 33.6 dB | ff_hot | extracted gm_main | met |
+| rejection at 100 MHz | at least 24 dB | 29.3 dB | ff_hot | extracted gm_main | met |
+| IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -42.8 dBc | ss_cold | extracted gm_main | met |
+| IM3 over 8 fixed-seed mismatch samples | at most -40 dBc | -43.0 dBc | tt sample 4 | extracted gm_main | met |
+| noise at 80 MHz referred to the source | at most 180 nV/rtHz | 113.4 nV/rtHz | ff_hot | extracted gm_main | met |
+| supply current, idle after power-up | at most 4.2 mA | 2.96 mA | tt | extracted gm_main | met |
+| node common mode 1 us after the supply ramp | at most 60 mV | 7.5 mV | ss_cold | extracted gm_main | met |
+| common-mode loop phase margin | at least 50 deg | 67.3 deg | ss_cold | extracted gm_main | met |
+| ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -27.4 dB | ss_cold | extracted gm_main | met |
+| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -70.7 dB | ss_cold | extracted gm_main | met |
+| model IM3 against the transistors, typical two-tone point | at most 3 dB | 0.16 dB (model -48.83, transistors -48.67 dBc) | tt | model | met |
+| stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -31.5 dBc (-36.7 at best) | ss_cold | extracted gm_main | missed |
+| stretch: noise at tt | at most 120 nV/rtHz | 101.1 nV/rtHz | tt | extracted gm_main | met |
+| worst node common mode at the search's operating points (`state_ac`) | at most 50 mV | 7.5 mV | ss_cold | extracted gm_main | met |
 
 Calibration rows of the project (`signoff/hacif.toml`), by the short route described under
 Calibration below; the calibrated centre is taken in normal mode, on the same netlists:
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| calibrated centre, tt, ss_cold, ff_hot (`cal_centre`) | at most 0.3 MHz | 0.291 MHz (0.051 at tt, 0.110 at ss_cold) | ff_hot | met |
-| the same, slow process at 80 C (`cal_centre_slow_hot`) | at most 0.3 MHz | 0.199 MHz | ss_cold, 80 C | met |
-| the same, fast process at 0 C (`cal_centre_fast_cold`) | at most 0.3 MHz | 0.245 MHz | ff_hot, 0 C | met |
-| the same over the eight mismatch samples (`cal_centre_mismatch`) | at most 0.3 MHz | 0.124 MHz | tt sample 3 | met |
-| the same with a 50 mVpp tone at 80.5 MHz on the input (`cal_centre_tone`) | at most 0.3 MHz | 0.051 MHz | tt | met |
-| oscillation amplitude, peak a side, corners and crossings | 15 to 35 mV | 21.1 to 34.0 mV | ss_cold, ff_hot | met |
-| the same over the mismatch samples (`osc_amplitude_lo/hi_mismatch`) | 15 to 35 mV | 17.8 to 48.7 mV | tt samples 5 and 8 | missed above 35 mV in four samples (pending) |
-| oscillation less normal-mode centre, less the target's offset (`osc_offset`) | -0.2 to 0.2 MHz | -0.368 MHz (-0.012 at tt, +0.114 at ss_cold) | ff_hot | missed (pending) |
-| the same at the crossings (`_slow_hot`, `_fast_cold`) | -0.2 to 0.2 MHz | +0.189 MHz; -0.357 MHz | ss_cold 80 C; ff_hot 0 C | met; missed (pending) |
-| the same over the mismatch samples (`osc_offset_mismatch`) | -0.2 to 0.2 MHz | -0.148 MHz | tt sample 5 | met |
-| start-up margin at code 0, V_ctr 1.00 V (`osc_margin`) | at least 1.5 | 2.17 | ss_cold | met |
+| calibrated centre, tt, ss_cold, ff_hot (`cal_centre`) | at most 0.3 MHz | 0.032 MHz (0.027 at ss_cold, 0.003 at ff_hot) | tt | met |
+| the same, slow process at 80 C (`cal_centre_slow_hot`) | at most 0.3 MHz | 0.057 MHz | ss_cold, 80 C | met |
+| the same, fast process at 0 C (`cal_centre_fast_cold`) | at most 0.3 MHz | 0.050 MHz | ff_hot, 0 C | met |
+| the same, fast process at 1.08 V; slow process at 1.32 V (`_fast_low_supply`, `_slow_high_supply`) | at most 0.3 MHz | 0.036 MHz; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | met; open (pending) |
+| the same over the eight mismatch samples (`cal_centre_mismatch`) | at most 0.3 MHz | not measured in sample 5 (no oscillation on resonator 2); 0.014 to 0.049 MHz in the other seven | tt sample 5 | open (pending) |
+| the same with a 50 mVpp tone at 80.5 MHz on the input (`cal_centre_tone`) | at most 0.3 MHz | 0.032 MHz | tt | met |
+| oscillation amplitude, peak a side, corners and crossings | 15 to 35 mV | 21.1 to 33.8 mV | ss_cold, ff_hot | met |
+| the same over the mismatch samples (`osc_amplitude_lo/hi_mismatch`) | 15 to 35 mV | 0.009 mV (sample 5, resonator 2); 21.1 to 40.8 mV in the others | tt samples 5 and 2 | open (pending) |
+| oscillation less normal-mode centre, less the target's offset (`osc_offset`) | -0.2 to 0.2 MHz | +0.049 MHz (+0.008 at tt, -0.029 at ff_hot) | ss_cold | met |
+| the same at the crossings (`_slow_hot`, `_fast_cold`) | -0.2 to 0.2 MHz | +0.058 MHz; -0.196 MHz | ss_cold 80 C; ff_hot 0 C | met |
+| the same at the supply crossings (`_fast_low_supply`, `_slow_high_supply`) | -0.2 to 0.2 MHz | +0.001 MHz; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | met; open (pending) |
+| the same over the mismatch samples (`osc_offset_mismatch`) | -0.2 to 0.2 MHz | not measured in sample 5; -0.085 to +0.035 MHz in the other seven | tt | open (pending) |
+| worst node common mode at the cal bench's operating points (`cal_state_cm`) | at most 50 mV | 7.5 mV | ss_cold | met |
+| start-up margin at code 0, V_ctr 1.00 V (`osc_margin`) | at least 1.5 | 2.16 | ss_cold | met |
+| gm_cpl's transconductance cut against on, 80 MHz (`cpl_cut`) | at most 1 % | 0.79 % | ss_cold | met |
 | vdac at code 0 and code 1023 | at most 0.40 V; at least 1.00 V | 0.359 V; 1.027 V | ff_hot; ss_cold | met |
 | vdac DNL, monotonic step, settling, supply | 0.5 LSB; 0.01 LSB; 2 us; 0.1 mA | 0.029 LSB; 0.971 LSB; 0.648 us; 0.049 mA | corners | met |
-| sq duty from 15 mV at 130 MHz, edges, off current | 40 to 60 %; +-0.5; 1 uA | 49.7 %; 0; 0.075 uA | corners | met |
-| ripple after the search over the mismatch samples (`ripple_mismatch`) | at most 1 dB | 1.13 dB | tt sample 4 | missed (pending) |
-| resonator match over the mismatch samples (`res_match_mismatch`) | at most 0.6 MHz | 1.68 MHz (four of eight above) | tt sample 4 | missed (pending) |
+| sq duty from 15 mV at 130 MHz, edges, off current | 40 to 60 %; +-0.5; 1 uA | 49.5 %; 0; 0.081 uA | corners | met |
+| ripple after the search over the mismatch samples (`ripple_mismatch`) | at most 1 dB | 2.22 dB (two of eight above) | tt sample 6 | missed (pending) |
+| resonator match over the mismatch samples (`res_match_mismatch`) | at most 0.6 MHz | 3.28 MHz (six of eight above) | tt sample 1 | missed (pending) |
 
 The model (`model/`, `doc/notes/model.md`) is the filter's node equations with every admittance,
 DC curve and noise density taken from block benches at the filter's own operating point, cubic
 fits over each cell's two-tone peak, and the common-mode beat of the cells' square terms through
 the CMFB loops. With the calibration blocks in the netlist its gain and centre agree with the
-transistors' within 0.18 dB and 0.016 MHz at every corner (rows `model_gain` and `model_centre`,
-limits 0.2 dB and 0.1 MHz; before those blocks, 0.001 dB and 0.0003 MHz), and its IM3 within
-0.41, 2.53 and 1.88 dB at tt, ss_cold and ff_hot (only tt is a row).
+transistors' within 0.0011 dB and 0.0003 MHz at every corner (rows `model_gain` and
+`model_centre`, limits 0.2 dB and 0.1 MHz; 0.18 dB and 0.016 MHz while the benches carried 100
+MOhm on every node), and its IM3 within 0.16 dB at tt (only tt is a row).
 
-Of the project's own rows (`signoff/hacif.toml`), seven are open and listed in `signoff/pending`.
-gm_main's own IM3 between two resonator nodes over the eight mismatch samples reaches -68.49 dBc
-at worst against the plan's -75 dBc (four samples miss it), while the same cell gives -82.36,
--75.96 and -75.89 dBc at tt, ss_cold and ff_hot; the spread follows the bench's open
-low-frequency path at node b rather than the cell's null, and three recorded mends of the cell
-missed it (`doc/notes/cell_im3.md`). In the filter's closed resonator, referred to one cell,
-gm_main gives -79.43, -74.69 and -76.25 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75
-dBc by 0.3 dB (`doc/notes/cm_beat.md`). The oscillation's offset from the normal-mode centre
-misses 0.2 MHz at fast process (`doc/notes/calibration.md`), the oscillators' amplitude passes
-35 mV in four mismatch samples (`doc/notes/calosc.md`), and ripple and resonator match over the
-mismatch samples wait for the drawn blocks' matching. The filter's own rows of the
-specification are met at every corner and sample, and the calibrated centre at every case. The
-others are met, among them the closed-loop common-mode step overshoot (7.8 % at worst against
-18 %), the model's own IM3 at tt (-50.10 dBc against -40, the row of the second planted circuit
-fault), the search error of every filter bench from two measured -3 dB edges (at most 0.009
-MHz), the IM3 bench's tone gains against its small-signal gain (0.30 dB at worst) and the 80 MHz
-gain after a forced latch with V_ctr held at 0.40 V (0.66 dB at ss_cold, limit 1 dB). The four
-planted circuit faults (CMFB inputs swapped, CMFB zero resistor too long, gm_in's scale with its
-decimal point one place off, the coupling cells' enable tied low so that they stay on in
-calibration) and the layout fault are each caught; the last circuit fault moves the calibrated
-centre with the input tone to 1.4 MHz off.
+Of the project's own rows (`signoff/hacif.toml`), twelve are open and listed in
+`signoff/pending`. gm_main's own IM3 between two resonator nodes over the eight mismatch samples
+reaches -68.49 dBc at worst against the plan's -75 dBc (four samples miss it), while the same cell
+gives -82.36, -75.96 and -75.89 dBc at tt, ss_cold and ff_hot; the spread follows the bench's
+open low-frequency path at node b rather than the cell's null, and three recorded mends of the
+cell missed it (`doc/notes/cell_im3.md`). In the filter's closed resonator, referred to one cell,
+gm_main gives -79.39, -74.7 and -76.25 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75 dBc
+by 0.3 dB (`doc/notes/cm_beat.md`). At the slow, high-supply crossing (ss_cold at 1.32 V) the
+filter's operating points do not converge by Newton and some fail the transient fallback too, so
+its four rows are not measured (`doc/notes/defined_states.md`). In mismatch sample 5 resonator
+2's oscillator did not start, so the three calibration rows over the samples have no value there;
+in the other samples the oscillators' amplitude passes 35 mV in six (`doc/notes/calosc.md`), and
+ripple and resonator match over the mismatch samples wait for the drawn blocks' matching. The
+oscillation's offset from the normal-mode centre is now within 0.2 MHz at every corner and
+crossing measured (`doc/notes/calibration.md`, "Parts of the offset"). The filter's own rows of
+the specification are met at every corner and sample. The others are met, among them the
+closed-loop common-mode step overshoot (7.0 % at worst against 18 %), the model's own IM3 at tt
+(-48.83 dBc against -40, the row of the second planted circuit fault), the search error of every
+filter bench from two measured -3 dB edges (at most 0.0095 MHz), the IM3 bench's tone gains
+against its small-signal gain (0.31 dB at worst) and the 80 MHz gain after a forced latch with
+V_ctr held at 0.40 V (0.67 dB at ss_cold, limit 1 dB). Of the five planted circuit faults (CMFB
+inputs swapped, CMFB zero resistor too long, gm_in's scale with its decimal point one place off,
+the coupling cells' enable tied low so that they stay on in calibration, and a cut coupling cell
+that still conducts) and the layout fault, the run below caught all but the last circuit fault
+in its first form (vfoot to vss), which the cut cell's inner-net switches had made harmless; it
+was replaced by `tests/faults/cpl_inner_to_vss.patch`, which makes `cpl_cut` read 62 % at tt
+(`signoff sim` of the bench on a patched copy, `doc/notes/cut_cells.md`).
 
 All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
-clone of commit 839fd2b with an empty HOME, 2026-12-24, whose own table is
-`build/signoff/hacif/spec/table.md`; `make datasheet` turns that run into `doc/datasheet.md`.
+clone of commit fc565d4 with an empty HOME, 2026-12-24, whose own table is
+`build/signoff/hacif/spec/table.md`. That run ended SIGNOFF FAIL: besides the rows listed then in
+`signoff/pending`, the three mismatch rows of sample 5 and the first form of the cut-cell fault
+failed; both are listed or replaced since, and the next clean-clone run is to show the verdict.
 signoff's table labels every row "on the schematic", the model's rows too; its notes and the
 netlists of that run show gm_main extracted in every instance (58 devices a cell) and list the
-other blocks as simulated from their SPICE, and the datasheet marks each figure from the run's
-own netlists. Each block's shortest bench and the filter's AC bench were also run once at the
-crossings of supply with process and temperature and of passives with transistors
+other blocks as simulated from their SPICE. The datasheet (`make datasheet`) is still that of
+commit 839fd2b's run. Each block's shortest bench and the filter's AC bench were also run once at
+the crossings of supply with process and temperature and of passives with transistors
 (`doc/crossings.md`, `make crossings`, on commit 6d80b01, before the calibration blocks; those
 blocks are not in that table yet).
 
@@ -240,43 +255,37 @@ beside the plan's budget a run.
 
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
-| gm_dc, bias_dc, negres_dc, cmfb_loop | 3 each | under 0.2 | 0.5 | 1.5 (gm_dc) |
-| gm_im3 | 3 and 8 mismatch samples | 1.9 | 21.6 | (within gm_dc's group) |
-| gm_im3_closed | 3 | 0.8 | 2.3 | |
-| ac | 3, 2 at the temperature crossings and 8 mismatch samples | 1.1 | 25.5 (6.4 at ff_hot and 0 C) | 1.5 |
-| trim | 3 | 1.7 | 3.2 | |
-| res_match | 3 and 8 mismatch samples | 0.2 | 2.3 | |
-| im3 | 3 and 8 mismatch samples | 3.2 | 43.9 (9.6 at worst) | 4 |
-| im3_big | 3 | 3.9 | 10.0 | 4 |
-| noise | 3 | 1.2 | 2.4 | 1.5 |
-| tran | 3 | 3.9 | 10.5 | 4 |
-| startup | 3 | 3.5 | 9.3 | 3 |
-| startup_ibias_late, startup_vctr_late | 3 each | 3.5, 3.8 | 19.6 | 3 |
-| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 5.7 to 5.8 | 47.9 | 3 |
-| kick | 3 | 4.9 | 12.7 | 4 |
-| cmfb | 3 | 2.9 | 6.0 | 1.5 |
-| vdac, sq, osc_margin | 3 each | 0.2 to 0.3 | 2.8 | |
-| cal | 3, 2 at the crossings and 8 mismatch samples | 5.0 | 63.5 | |
-| cal_tone | 1 | 4.8 | 4.8 | |
-| model | 3 | 7.9 | 21.4 | 5 |
-| planted faults | cmfb_loop 3, cmfb 3, cal_tone 1, model 1 | | 21.6 | |
+| gm_dc, bias_dc, negres_dc, cmfb_loop, gm_cpl_cut | 3 each | under 0.2 | 0.7 | 1.5 (gm_dc) |
+| gm_im3 | 3 and 8 mismatch samples | 1.8 | 17.8 | (within gm_dc's group) |
+| gm_im3_closed | 3 | 0.6 | 1.8 | |
+| ac | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 0.6 | 21.7 | 1.5 |
+| trim | 3 | 1.2 | 9.1 | |
+| res_match | 3 and 8 mismatch samples | 0.1 | 2.0 | |
+| im3 | 3 and 8 mismatch samples | 2.4 | 32.7 | 4 |
+| im3_big | 3 | 2.5 | 11.5 | 4 |
+| noise | 3 | 0.6 | 5.3 | 1.5 |
+| tran | 3 | 3.5 | 13.8 | 4 |
+| startup | 3 | 2.5 | 11.4 | 3 |
+| startup_ibias_late, startup_vctr_late | 3 each | 3.5, 3.3 | 28.1 | 3 |
+| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 5.9 to 6.2 | 65.4 | 3 |
+| kick | 3 | 3.2 | 13.4 | 4 |
+| cmfb | 3 | 2.1 | 4.5 | 1.5 |
+| vdac, sq, osc_margin | 3 each | 0.2 to 0.3 | 2.3 | |
+| cal | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 6.4 | 112.5 (31.1 at ss_cold and 1.32 V) | |
+| cal_tone | 1 | 6.3 | 6.3 | |
+| model | 3 | 7.0 | 25.2 | 5 |
+| planted faults | cmfb_loop 3, cmfb 3, cal_tone 1, model 1, gm_cpl_cut 3 | | 12.8 | |
 
-The whole `.ci/run` took 54.3 minutes of wall time and 324.9 CPU minutes (user plus system) on
-a clean clone of commit 839fd2b (the final run; two single benches ran beside it for its first
-ten minutes). That is over the budget of 200 CPU minutes: on a machine of 2 cores it would take
-about 165 minutes of wall time, over CI's 120. The earlier clean-clone run on commit 4935666,
-before the calibration blocks, took 145.8 CPU minutes. The calibration blocks add 266 devices
-(calosc 32, sq 50 and sq_load 19 transistors each) to the filter's 654, so every filter bench
-runs 1.4 to 2.6 times as long as in that run, with the blocks off (at tt startup_latch 5.7
-against 4.2 minutes, im3 3.2 against 1.6, kick 4.9 against 1.9), and the short route's cal
-runs add 68 minutes. Tried and not kept: KLU for every filter bench (17 to 30 % faster, but no
+The whole `.ci/run` took 72.0 minutes of wall time and 400.4 CPU minutes (user 398.4, system
+2.0) on a clean clone of commit fc565d4 with an empty HOME and nothing else running (8 cores).
+That is over the budget of 200 CPU minutes, and more than the 324.9 CPU minutes of commit
+839fd2b's run: the four supply-crossing runs are new, the cal runs fall back to the transient
+operating point at ss_cold (every operating point of the SAR) and at ss_cold and 1.32 V (every
+one, 31 minutes for that run alone), and the filter's benches carry 27 more switches in the cut
+cells. Without the 100 MOhm shunt the filter benches ran faster (ac at tt 0.6 against 1.1
+minutes, im3 2.4 against 3.2, kick 3.2 against 4.9). Bringing CI within the budget is the next
+change's work. Tried and not kept before: KLU for every filter bench (17 to 30 % faster, but no
 noise analysis and operating points lost over the mismatch samples, `doc/notes/calibration.md`)
 and the start-up benches at 400 ps (the gain after a latch moved 0.56 dB,
 `doc/notes/time_step.md`); kept: tran at 200 ps (45 % less, 0.05 dB). The two-tone benches run
 at a 200 ps step, checked against 50 ps (`doc/notes/time_step.md`).
-Operating points fell back to ngspice's transient operating point in 15 runs of that CI run,
-which signoff notes: ac at ff_hot and 0 C and at samples 5, 7 and 8, im3 at samples 2, 5 and 7,
-cal at sample 4, res_match at samples 2, 4, 6, 7 and 8, and osc_margin at ss_cold and ff_hot
-(`doc/notes/operating_point.md`). The searches of the ac, im3 and cal runs among them still
-ended within 0.024 MHz of 80 MHz (each log's last search line); the states behind res_match and
-osc_margin were not checked further.

@@ -26,8 +26,13 @@ In calibration a pair of 1 um switches (NMOS on calen, PMOS on calenb) holds eac
 (a new port vcm on both cells). The cell's inputs and outputs are resonator nodes at vcm, so no
 device has a drain-source voltage: no channel current and no transconductance. In normal mode
 the pairs are off. The rails then sit within 0.006 mV of vcm at tt, 0.004 mV at ss_cold and
-0.14 mV at ff_hot (res_cut). The planted fault `tests/faults/cpl_foot_to_vss.patch` (vfoot to
-vss) makes row `cpl_cut` miss: 91.3 %, 92.0 % and 90.9 % at tt, ss_cold and ff_hot.
+0.14 mV at ff_hot (res_cut). A planted fault with vfoot to vss made row `cpl_cut` miss at first:
+91.3 %, 92.0 % and 90.9 % at tt, ss_cold and ff_hot. Once the cell's inner nets were held at vcm
+as well (below), that fault no longer made the cell conduct: the inner-net switches hold the cascodes' sources near vcm, and
+the clean-clone CI run of commit fc565d4 read cpl_cut 0.52 to 0.79 % with it, so that fault no
+longer planted a coupling. The planted fault is now `tests/faults/cpl_inner_to_vss.patch` (the
+inner-net switches to vss instead of vcm): cpl_cut 62.1 % at tt (`signoff sim signoff/hacif.toml
+gm_cpl_cut --corner tt` on a patched copy).
 
 Row `cpl_cut` (`benches/gm_cpl_cut.sp`): worst over V_ctr 0.40, 0.70 and 1.00 V of |y21| cut
 against on, inputs and outputs held at vcm.

@@ -116,3 +116,17 @@ of the signoff runs' decks, one `op` each, ngspice by hand):
   1.08 V they guessed the slow corner's bias 0.11 to 0.19 V off, and every operating point of the
   SAR fell back there (`doc/notes/calibration.md`); guesses at that corner's own values
   converged by Newton. With gm_cpl's replica at kff 1 the same case converged without them.
+
+## Fallbacks in the clean-clone CI run of commit fc565d4
+signoff's notes name every filter bench as having at least one operating point through the
+transient fallback. From the runs' logs (count of "Transient op started" a run): at ss_cold
+(1.08 V, 0 C) ac 1, im3 2, im3_big 2, kick 3, startup 1, startup_latch 1, tran 1, noise 1,
+trim 1 and cal 14 (the SAR's operating points, which now hold the trial code either way); at
+ss_cold and 1.32 V ac 13 and cal 9 (not measured, above); at tt cal 1 and, over the mismatch
+samples, ac 1 (samples 1 and 8), im3 1 (sample 8), cal 1 (sample 6) and res_match 1 (samples 2,
+3, 4 and 7); none at ff_hot or at the temperature crossings. Before the cut cells' inner nets
+and gm_cpl's replica changed (the tree of commit 988812d), ac, kick, im3 and startup ran at
+ss_cold without a fallback, so one of those two changes, or the new draws they bring, moved the
+slow corner's Newton start off its solution. The state checks (`state_ac`, `cal_state_cm`) read
+at most 7.5 mV from vcm in every run, so no figure came from another DC state. Finding the
+cause, and the node guess that follows process and temperature, are open.
