@@ -4,8 +4,8 @@ HACIF design review
 The plan was reviewed before design by reading and arithmetic, and the plan was fixed. A
 second reading added the cases R10 to R12, a reading of the landed benches R13 to R17, and the
 first corner runs R18 to R20; R21 and R22 came with the time step and the layout. The self-tuning
-plan was reviewed the same way (T1 to T5), and the landing of its analog side (V1 to V8; V5 and V9,
-CI's CPU, follow with their own change). Each row names the failing case, its severity, the
+plan was reviewed the same way (T1 to T5), and the landing of its analog side (V1 to V9). Each
+row names the failing case, its severity, the
 fix, and the bench, row or run that covers it. "Pending" rows are listed in ``signoff/pending``.
 
 .. list-table::
@@ -355,3 +355,16 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        ``tests/faults/cpl_inner_to_vss.patch`` (the cut cell's inner nets held at vss, so that
        its cascodes conduct) caught by it. A fault with vfoot alone at vss no longer couples
        once the inner nets sit at vcm (``doc/notes/cut_cells.md``).
+   * - V5
+     - CI is over its budget of 200 CPU minutes, so a machine of 2 cores could not land it.
+     - major
+     - Not built yet: shared searches in merged decks, calibration blocks no larger than their
+       job, fewer fallbacks to the transient operating point.
+     - The README's CPU table from the clean-clone run of fc565d4 (400.4 CPU minutes); listed in
+       ``signoff/pending`` (``ci_cpu``).
+   * - V9
+     - 200 CPU minutes cannot close on V1 alone, and the parts still to come need their share.
+     - major
+     - Not built yet: the split of the 200 minutes among the parts, with the levers of V5.
+     - The same run and pending line as V5.
+
