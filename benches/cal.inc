@@ -79,6 +79,12 @@ rd7 dd7 d7 1k
 rd8 dd8 d8 1k
 rd9 dd9 d9 1k
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dacout vdd 0 vdac
+* guesses for the logic nets inside vsel and vdac at the search's levels (manual high, code 0):
+* Newton otherwise starts each inverter's output at 0 V, and at ss and 1.32 V the first operating
+* point then fell back to ngspice's transient one (doc/notes/defined_states.md)
+.nodeset v(xsel.mb)=0 v(xdac.xb0.db)={vdd} v(xdac.xb1.db)={vdd} v(xdac.xb2.db)={vdd} v(xdac.xb3.db)={vdd}
+.nodeset v(xdac.xb4.db)={vdd} v(xdac.xb5.db)={vdd} v(xdac.xb6.db)={vdd} v(xdac.xb7.db)={vdd}
+.nodeset v(xdac.xb8.db)={vdd} v(xdac.xb9.db)={vdd}
 
 .control
 save v(r1clk) v(r2clk) v(vctr) v(vctls) v(vpin) v(dacout) v(xdut.xcore.vcm) v(xdut.xcore.a1p) v(xdut.xcore.a1n)

@@ -50,6 +50,12 @@ vqp qp 0 dc 0.6 ac 0.5
 vqn qn 0 dc 0.6 ac -0.5
 xoff qp qn 0 vdd 0 calosc
 
+* the calibration controls at their levels here (the inverters' outputs start at 0 V otherwise, and
+* at tt the analysis's operating point fell back to the transient one): gm_in, g21, g12 and the on
+* cell in calibration, the resonator's and the off bench cell in normal mode
+.nodeset v(xgin.calenb)=0 v(xg21.calenb)=0 v(xg12.calenb)=0 v(xon.calb)=0
+.nodeset v(xoff.calb)={vdd} v(xoa.calb)={vdd} v(xob.calb)={vdd}
+
 .control
 * the node's common mode, then the cells at it
 op

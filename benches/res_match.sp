@@ -43,6 +43,15 @@ xwa2n a2n 0 cparasitic c=30f
 * small differential current into each a node
 ij1 a1p a1n dc 0 ac 1u
 ij2 a2p a2n dc 0 ac 1u
+* operating-point guide: the filter's fitted bias and node values (benches/nodeset_fit.inc) and
+* the cut-cell controls at their normal-mode level; without them Newton failed in some mismatch
+* samples and the operating point came from ngspice's transient fallback
+.include nodeset_fit.inc
+.nodeset v(a1p)={ns_cm} v(a1n)={ns_cm} v(b1p)={ns_cm} v(b1n)={ns_cm}
+.nodeset v(a2p)={ns_cm} v(a2n)={ns_cm} v(b2p)={ns_cm} v(b2n)={ns_cm}
+.nodeset v(vcm)={ns_vcm} v(vbp)={ns_vbp} v(vbn)={ns_vbn}
+.nodeset v(cma1)={ns_cmc} v(cmb1)={ns_cmc} v(cma2)={ns_cmc} v(cmb2)={ns_cmc}
+.nodeset v(xgin.calenb)={vdd} v(xg21.calenb)={vdd} v(xg12.calenb)={vdd} v(xg12b.calenb)={vdd} v(xg21b.calenb)={vdd}
 
 .control
 ac lin 801 50meg 130meg

@@ -299,7 +299,10 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - A small switch or a path to a rail, a bias or the common-mode tap on each such net, in the
        block's own file (``src/calosc.sp``, ``src/sq.sp``, ``src/sq_load.sp``, ``src/gm_in.sp``,
        ``src/gm_cpl.sp``); the node guesses of the blocks and the shunt removed. Each AC run and
-       operating point of the search and of the cal decks checks the filter's working state.
+       operating point of the search and of the cal decks checks the filter's working state. The
+       guide guesses the calibration controls at their normal-mode levels and follows the kit's
+       MOS corner as well as the supply (``tools/nodeset_fit.py``), which cleared the slow
+       corner's fallbacks and let the slow, high-supply crossing converge.
      - Each net's driving-point resistance in ``doc/notes/defined_states.md``; the cut cells'
        rails and inner nets against vcm printed by ``res_cut`` (``doc/notes/cut_cells.md``);
        rows ``state_ac`` and ``cal_state_cm``; signoff's notes of the CI run in the README.

@@ -244,7 +244,7 @@ V_ctr comes from the vctr pin, calen is tied low, and the trim code is three sta
 | `signoff/` | `hacif.limits.toml` (the locked rows, an exact copy), `hacif.toml` (cells, benches, project rows, faults), `gm_main.toml` (the drawn cell), `pending` |
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `tests/` | pytest cases, `cases/` (inputs written here), `faults/` (planted faults) |
-| `tools/` | gm/ID tables, plotting, the crossings table and the datasheet (`datasheet.py`) |
+| `tools/` | gm/ID tables, plotting, the crossings table, the datasheet (`datasheet.py`) and the operating-point guide's fit (`nodeset_fit.py`) |
 | `doc/` | `design_review.rst`, `crossings.md`, design notes in `notes/`, plots |
 
 ## CPU budget

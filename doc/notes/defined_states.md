@@ -130,3 +130,47 @@ ss_cold without a fallback, so one of those two changes, or the new draws they b
 slow corner's Newton start off its solution. The state checks (`state_ac`, `cal_state_cm`) read
 at most 7.5 mV from vcm in every run, so no figure came from another DC state. Finding the
 cause, and the node guess that follows process and temperature, are open.
+
+## Failure: the slow corner's fallbacks after the cut cells' switches
+Cause, from scratch copies of the ac bench's deck at ss_cold (1.08 V, 0 C; one `op` each,
+ngspice by hand on the CI run's netlist of commit 01b7860): Newton from the guide failed and
+source stepping failed (transient fallback, 18 to 20 CPU seconds). It converged by Newton with
+the nine inner-net switches of gm_in removed, or of gm_cpl removed (2.5 and 2.8 s), and through
+true gmin stepping with `gminsteps` left at its default (37.6 s); moving the switches' source
+from vcm to the cell's own foot rail did not help. The nets Newton started far off were the
+calibration controls: gm_in's and gm_cpl's calenb and each calosc's calb start at 0 V, the
+calibration state, though calen is low, and every off-state switch they drive starts half on.
+A guess at vdd on those seven nets alone converged by Newton (3.6 s); with the calosc nets their
+off-state switches pull to vdd (tail source, start control, detector and limiter returns) and the
+cut cells' head rails guessed too, 1.4 s. Fix: those guesses at their normal-mode levels in
+`benches/nodeset_filter.inc`, with the reason beside them.
+
+Runs after it, each `signoff sim signoff/hacif.toml BENCH --corner ss_cold --samples 0`
+(schematic blocks, extracted gm_main; fallbacks, source steppings, CPU seconds; before, the CI
+run of fc565d4): ac 0, 0, 11 (1 fallback, 415 s before), im3 0, 0, 120 (2, 601), im3_big 0, 0,
+115 (2), kick 0, 0, 152 (3), startup 0, 0, 121 (1), startup_latch 0, 0, 285 (1), tran 0, 0,
+173 (1), noise 0, 0, 11 (1), trim 0, 0, 33 (1), cal 0, 0 at ss_cold and both its temperatures
+(14 fallbacks before). The rows' figures stayed where they were. At ss and 1.32 V the ac
+search now measured (centre 0.023 MHz, ripple 0.79 dB) but still stepped 13 times and fell back
+once; the guide's own error there was the rest (`doc/notes/operating_point.md`, "the guide off
+at the crossings"), after which ac there ran without stepping.
+
+osc_margin has its own guesses for the same nets (here gm_in, g21, g12 and the on cell are in
+calibration): at tt its analysis's operating point no longer falls back; at ss_cold and ff_hot
+its first operating point still does (once a run). Tried by hand at ss_cold, none of which
+helped: guesses on the off cells' pulled nets, the resonator's nodes and bias from the guide,
+every cut cell's rails and inner nets at vcm, removing the on cell, the off cell, g12 or g21 or
+the limiter and load, gm_in in normal mode, V_ctr 0.70 V, gmin stepping. With all four calosc
+cells removed it converges. Its figure is read at the transient operating point there (2.16 at
+ss_cold, 2.74 at ff_hot, at least 1.5).
+
+The cal bench's first operating point at ss and 1.32 V still fell back once after the guide's
+change (and its SAR stepped 21 times, 908 CPU seconds): vsel's inverted mode net and each DAC
+bit's inverted input start at 0 V in the same way. A scratch `op` with guesses on them at the
+search's levels (manual high, code 0) converged by Newton (1.9 s against 29.2 s); with those
+guesses in `benches/cal.inc` the cal bench at ss_cold, its temperature crossings and both
+supply crossings ran without a fallback or a stepping (1.32 V: 304 CPU seconds; cal_centre
+0.070 MHz, osc_offset +0.007 MHz there). res_match, which builds the resonators from their
+blocks without the top level, fell back in mismatch samples 2, 3, 4 and 7 of the CI run; with the
+guide's fitted values and the cut-cell controls guessed on its own nets, its nine runs at tt
+(nominal and eight samples) ran without a fallback and gave the same resonances.

@@ -135,3 +135,22 @@ the fallbacks found another DC state in the cal bench at sample 7 (`doc/notes/ca
 with the sparse solver no such jump was seen in that run. The node guesses of
 `benches/nodeset.inc` do not yet cover the mismatch samples' spread; better guesses for the
 samples, and for the oscillator cells' operating point in osc_margin, are still to be tried.
+
+## Failure: the guide off at the crossings of process and supply
+The guide followed the supply only, fitted through ss_cold (1.08 V), tt (1.2 V) and ff_hot
+(1.32 V). At the slow process and 1.32 V it guessed vcm 0.51 V and the CMFB controls 0.94 V
+against 0.64 and 0.63 V, and at the fast process and 1.08 V it was off by as much the other way:
+there every operating point of the ac bench's search stepped or fell back (ac at ss and 1.32 V:
+13 steppings, one fallback, 248 CPU seconds; cal there 26 steppings, one fallback, 1084 s).
+With the calibration controls' guesses (`doc/notes/defined_states.md`) and the solution's own
+values as guesses, a scratch `op` there converged by Newton (3.9 s against 21.6 s); the own
+values of vcm and nodes alone, or of the CMFB controls alone, did not. Fix: the guide is fitted
+to the filter's operating points at tt, ss and ff, 1.08, 1.20 and 1.32 V and 0, 27 and 80 C
+(`tools/nodeset_fit.py`, which writes `benches/nodeset_fit.inc`), in the kit's MOS corner
+parameter (`sg13g2_lv_nmos_dphibo`, which each corner library sets) and the supply. ngspice's
+expressions cannot read the deck's temperature, so the fit leaves it out: its worst residual over
+the 27 points is 19 mV on vcm and the nodes and 46 mV on the CMFB controls (at 80 C). The ac
+bench then ran at tt, ss_cold and ff_hot, their temperature crossings and both supply crossings
+of each (`signoff sim signoff/hacif.toml ac --corner ss_cold,tt,ff_hot --samples 0`) without a
+fallback; ss at 1.32 V took 23 CPU seconds with no stepping; ff at 0 C still stepped twice (103
+s). Every figure of the run matched the run before the change to 0.001 dB and 0.0002 MHz.
