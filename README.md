@@ -46,10 +46,10 @@ datasheet.
 | 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 2.11 dB | tt | extracted gm_main | met |
 | the same at every corner | 0 to 6 dB | 2.11 dB (up to 2.52) | tt | extracted gm_main | met |
 | centre error after the V_ctr search | at most 0.4 MHz | 0.010 MHz | ff_hot | extracted gm_main | met |
-| the same at fast process, 1.08 V, 80 C; slow process, 1.32 V, 0 C | at most 0.4 MHz | 0.040 MHz; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | extracted gm_main | met; open (pending) |
+| the same at fast process, 1.08 V, 80 C; slow process, 1.32 V, 0 C | at most 0.4 MHz | 0.040 MHz; 0.023 MHz | ff_hot at 1.08 V; ss_cold at 1.32 V | extracted gm_main | met |
 | gain at 80 MHz | 0 to 6 dB | 2.18 dB (up to 2.62) | tt | extracted gm_main | met |
 | ripple over 78 to 82 MHz | at most 1 dB | 0.64 dB | ss_cold | extracted gm_main | met |
-| the same at the two supply crossings | at most 1 dB | 0.68 dB; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | extracted gm_main | met; open (pending) |
+| the same at the two supply crossings | at most 1 dB | 0.68 dB; 0.79 dB | ff_hot at 1.08 V; ss_cold at 1.32 V | extracted gm_main | met |
 | rejection at 60 MHz | at least 24 dB | 33.6 dB | ff_hot | extracted gm_main | met |
 | rejection at 100 MHz | at least 24 dB | 29.3 dB | ff_hot | extracted gm_main | met |
 | IM3, 50 mVpp per tone at 79 and 81 MHz | at most -40 dBc | -42.8 dBc | ss_cold | extracted gm_main | met |
@@ -70,18 +70,18 @@ Calibration below; the calibrated centre is taken in normal mode, on the same ne
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| calibrated centre, tt, ss_cold, ff_hot (`cal_centre`) | at most 0.3 MHz | 0.032 MHz (0.027 at ss_cold, 0.003 at ff_hot) | tt | met |
+| calibrated centre, tt, ss_cold, ff_hot (`cal_centre`) | at most 0.3 MHz | 0.077 MHz (0.032 at tt, 0.003 at ff_hot) | ss_cold | met |
 | the same, slow process at 80 C (`cal_centre_slow_hot`) | at most 0.3 MHz | 0.057 MHz | ss_cold, 80 C | met |
-| the same, fast process at 0 C (`cal_centre_fast_cold`) | at most 0.3 MHz | 0.050 MHz | ff_hot, 0 C | met |
-| the same, fast process at 1.08 V; slow process at 1.32 V (`_fast_low_supply`, `_slow_high_supply`) | at most 0.3 MHz | 0.036 MHz; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | met; open (pending) |
+| the same, fast process at 0 C (`cal_centre_fast_cold`) | at most 0.3 MHz | 0.228 MHz (code 103) | ff_hot, 0 C | met |
+| the same, fast process at 1.08 V; slow process at 1.32 V (`_fast_low_supply`, `_slow_high_supply`) | at most 0.3 MHz | 0.036 MHz; 0.070 MHz | ff_hot at 1.08 V; ss_cold at 1.32 V | met |
 | the same over the eight mismatch samples (`cal_centre_mismatch`) | at most 0.3 MHz | not measured in sample 5 (no oscillation on resonator 2); 0.014 to 0.049 MHz in the other seven | tt sample 5 | open (pending) |
 | the same with a 50 mVpp tone at 80.5 MHz on the input (`cal_centre_tone`) | at most 0.3 MHz | 0.032 MHz | tt | met |
 | oscillation amplitude, peak a side, corners and crossings | 15 to 35 mV | 21.1 to 33.8 mV | ss_cold, ff_hot | met |
 | the same over the mismatch samples (`osc_amplitude_lo/hi_mismatch`) | 15 to 35 mV | 0.009 mV (sample 5, resonator 2); 21.1 to 40.8 mV in the others | tt samples 5 and 2 | open (pending) |
-| oscillation less normal-mode centre, less the target's offset (`osc_offset`) | -0.2 to 0.2 MHz | +0.049 MHz (+0.008 at tt, -0.029 at ff_hot) | ss_cold | met |
-| the same at the crossings (`_slow_hot`, `_fast_cold`) | -0.2 to 0.2 MHz | +0.058 MHz; -0.196 MHz | ss_cold 80 C; ff_hot 0 C | met |
-| the same at the supply crossings (`_fast_low_supply`, `_slow_high_supply`) | -0.2 to 0.2 MHz | +0.001 MHz; not measured | ff_hot at 1.08 V; ss_cold at 1.32 V | met; open (pending) |
-| the same over the mismatch samples (`osc_offset_mismatch`) | -0.2 to 0.2 MHz | not measured in sample 5; -0.085 to +0.035 MHz in the other seven | tt | open (pending) |
+| oscillation less normal-mode centre, less the target's offset (`osc_offset`) | -0.2 to 0.2 MHz | +0.047 MHz (+0.012 at tt, -0.024 at ff_hot) | ss_cold | met |
+| the same at the crossings (`_slow_hot`, `_fast_cold`) | -0.2 to 0.2 MHz | +0.058 MHz; -0.210 MHz (code 103; -0.196 at code 102 in the run of fc565d4) | ss_cold 80 C; ff_hot 0 C | met; missed (pending) |
+| the same at the supply crossings (`_fast_low_supply`, `_slow_high_supply`) | -0.2 to 0.2 MHz | +0.003 MHz; +0.007 MHz | ff_hot at 1.08 V; ss_cold at 1.32 V | met |
+| the same over the mismatch samples (`osc_offset_mismatch`) | -0.2 to 0.2 MHz | not measured in sample 5; -0.084 to +0.034 MHz in the other seven | tt | open (pending) |
 | worst node common mode at the cal bench's operating points (`cal_state_cm`) | at most 50 mV | 7.5 mV | ss_cold | met |
 | start-up margin at code 0, V_ctr 1.00 V (`osc_margin`) | at least 1.5 | 2.16 | ss_cold | met |
 | gm_cpl's transconductance cut against on, 80 MHz (`cpl_cut`) | at most 1 % | 0.79 % | ss_cold | met |
@@ -99,21 +99,24 @@ transistors' within 0.0011 dB and 0.0003 MHz at every corner (rows `model_gain` 
 `model_centre`, limits 0.2 dB and 0.1 MHz; 0.18 dB and 0.016 MHz while the benches carried 100
 MOhm on every node), and its IM3 within 0.16 dB at tt (only tt is a row).
 
-Of the project's own rows (`signoff/hacif.toml`), twelve are open and listed in
+Of the project's own rows (`signoff/hacif.toml`), nine are open and listed in
 `signoff/pending`. gm_main's own IM3 between two resonator nodes over the eight mismatch samples
 reaches -68.49 dBc at worst against the plan's -75 dBc (four samples miss it), while the same cell
 gives -82.36, -75.96 and -75.89 dBc at tt, ss_cold and ff_hot; the spread follows the bench's
 open low-frequency path at node b rather than the cell's null, and three recorded mends of the
 cell missed it (`doc/notes/cell_im3.md`). In the filter's closed resonator, referred to one cell,
 gm_main gives -79.39, -74.7 and -76.25 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75 dBc
-by 0.3 dB (`doc/notes/cm_beat.md`). At the slow, high-supply crossing (ss_cold at 1.32 V) the
-filter's operating points do not converge by Newton and some fail the transient fallback too, so
-its four rows are not measured (`doc/notes/defined_states.md`). In mismatch sample 5 resonator
+by 0.3 dB (`doc/notes/cm_beat.md`). The oscillation's offset at fast process and 0 C reads
+-0.210 MHz against -0.2 at the code the SAR selected there (103); the run of fc565d4 selected 102
+and read -0.196, so the row sits at its limit, and three recorded attempts on the offset at fast
+process reached no further (`doc/notes/calibration.md`). The slow, high-supply crossing (ss_cold
+at 1.32 V) is measured since the operating-point guide follows the kit's corner
+(`doc/notes/operating_point.md`), and its four rows are met. In mismatch sample 5 resonator
 2's oscillator did not start, so the three calibration rows over the samples have no value there;
 in the other samples the oscillators' amplitude passes 35 mV in six (`doc/notes/calosc.md`), and
 ripple and resonator match over the mismatch samples wait for the drawn blocks' matching. The
-oscillation's offset from the normal-mode centre is now within 0.2 MHz at every corner and
-crossing measured (`doc/notes/calibration.md`, "Parts of the offset"). The filter's own rows of
+oscillation's offset from the normal-mode centre is within 0.2 MHz at every corner and crossing
+but fast process at 0 C (`doc/notes/calibration.md`, "Parts of the offset"). The filter's own rows of
 the specification are met at every corner and sample. The others are met, among them the
 closed-loop common-mode step overshoot (7.0 % at worst against 18 %), the model's own IM3 at tt
 (-48.83 dBc against -40, the row of the second planted circuit fault), the search error of every
@@ -122,16 +125,14 @@ against its small-signal gain (0.31 dB at worst) and the 80 MHz gain after a for
 V_ctr held at 0.40 V (0.67 dB at ss_cold, limit 1 dB). Of the five planted circuit faults (CMFB
 inputs swapped, CMFB zero resistor too long, gm_in's scale with its decimal point one place off,
 the coupling cells' enable tied low so that they stay on in calibration, and a cut coupling cell
-that still conducts) and the layout fault, the run below caught all but the last circuit fault
-in its first form (vfoot to vss), which the cut cell's inner-net switches had made harmless; it
-was replaced by `tests/faults/cpl_inner_to_vss.patch`, which makes `cpl_cut` read 62 % at tt
-(`signoff sim` of the bench on a patched copy, `doc/notes/cut_cells.md`).
+that still conducts, `tests/faults/cpl_inner_to_vss.patch`: its inner nets tied to vss in place
+of vcm, `doc/notes/cut_cells.md`) and the layout fault, the run below caught all six.
 
 All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
-clone of commit fc565d4 with an empty HOME, 2026-12-24, whose own table is
-`build/signoff/hacif/spec/table.md`. That run ended SIGNOFF FAIL: besides the rows listed then in
-`signoff/pending`, the three mismatch rows of sample 5 and the first form of the cut-cell fault
-failed; both are listed or replaced since, and the next clean-clone run is to show the verdict.
+clone of commit 0e339dc with an empty HOME, 2026-12-25, whose own table is
+`build/signoff/hacif/spec/table.md`. That run ended SIGNOFF FAIL on one row not listed then,
+`osc_offset_fast_cold` (-0.210 MHz, above); every other row it failed was listed in
+`signoff/pending`. The row is listed since, with no other change to the design or the benches.
 signoff's table labels every row "on the schematic", the model's rows too; its notes and the
 netlists of that run show gm_main extracted in every instance (58 devices a cell) and list the
 other blocks as simulated from their SPICE. The datasheet (`make datasheet`) is still that of
@@ -255,37 +256,40 @@ beside the plan's budget a run.
 
 | bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
 |---|---|---|---|---|
-| gm_dc, bias_dc, negres_dc, cmfb_loop, gm_cpl_cut | 3 each | under 0.2 | 0.7 | 1.5 (gm_dc) |
-| gm_im3 | 3 and 8 mismatch samples | 1.8 | 17.8 | (within gm_dc's group) |
-| gm_im3_closed | 3 | 0.6 | 1.8 | |
-| ac | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 0.6 | 21.7 | 1.5 |
-| trim | 3 | 1.2 | 9.1 | |
-| res_match | 3 and 8 mismatch samples | 0.1 | 2.0 | |
-| im3 | 3 and 8 mismatch samples | 2.4 | 32.7 | 4 |
-| im3_big | 3 | 2.5 | 11.5 | 4 |
-| noise | 3 | 0.6 | 5.3 | 1.5 |
-| tran | 3 | 3.5 | 13.8 | 4 |
-| startup | 3 | 2.5 | 11.4 | 3 |
-| startup_ibias_late, startup_vctr_late | 3 each | 3.5, 3.3 | 28.1 | 3 |
-| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 5.9 to 6.2 | 65.4 | 3 |
-| kick | 3 | 3.2 | 13.4 | 4 |
-| cmfb | 3 | 2.1 | 4.5 | 1.5 |
-| vdac, sq, osc_margin | 3 each | 0.2 to 0.3 | 2.3 | |
-| cal | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 6.4 | 112.5 (31.1 at ss_cold and 1.32 V) | |
-| cal_tone | 1 | 6.3 | 6.3 | |
-| model | 3 | 7.0 | 25.2 | 5 |
-| planted faults | cmfb_loop 3, cmfb 3, cal_tone 1, model 1, gm_cpl_cut 3 | | 12.8 | |
+| gm_dc, bias_dc, negres_dc, cmfb_loop, gm_cpl_cut | 3 each | under 0.2 | 0.6 | 1.5 (gm_dc) |
+| gm_im3 | 3 and 8 mismatch samples | 2.0 | 19.5 | (within gm_dc's group) |
+| gm_im3_closed | 3 | 0.9 | 2.5 | |
+| ac | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 0.7 | 12.6 | 1.5 |
+| trim | 3 | 1.5 | 2.9 | |
+| res_match | 3 and 8 mismatch samples | 0.1 | 0.5 | |
+| im3 | 3 and 8 mismatch samples | 2.9 | 33.6 | 4 |
+| im3_big | 3 | 3.5 | 8.9 | 4 |
+| noise | 3 | 0.8 | 1.2 | 1.5 |
+| tran | 3 | 3.6 | 10.1 | 4 |
+| startup | 3 | 2.9 | 7.7 | 3 |
+| startup_ibias_late, startup_vctr_late | 3 each | 4.2, 4.3 | 22.8 | 3 |
+| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 6.1 to 6.3 | 51.9 | 3 |
+| kick | 3 | 3.8 | 10.6 | 4 |
+| cmfb | 3 | 2.2 | 4.8 | 1.5 |
+| vdac, sq, osc_margin | 3 each | 0.2 to 0.3 | 2.4 | |
+| cal | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 6.8 | 99.3 (5.6 at ss_cold and 1.32 V) | |
+| cal_tone | 1 | 6.6 | 6.6 | |
+| model | 3 | 9.2 | 22.1 (span of each corner's folder) | 5 |
+| planted faults | cmfb_loop 3, cmfb 3, cal_tone 1, model 1, gm_cpl_cut 3 | | 17.5 (span of each fault's folder) | |
 
-The whole `.ci/run` took 72.0 minutes of wall time and 400.4 CPU minutes (user 398.4, system
-2.0) on a clean clone of commit fc565d4 with an empty HOME and nothing else running (8 cores).
-That is over the budget of 200 CPU minutes, and more than the 324.9 CPU minutes of commit
-839fd2b's run: the four supply-crossing runs are new, the cal runs fall back to the transient
-operating point at ss_cold (every operating point of the SAR) and at ss_cold and 1.32 V (every
-one, 31 minutes for that run alone), and the filter's benches carry 27 more switches in the cut
-cells. Without the 100 MOhm shunt the filter benches ran faster (ac at tt 0.6 against 1.1
-minutes, im3 2.4 against 3.2, kick 3.2 against 4.9). Bringing CI within the budget is the next
-change's work. Tried and not kept before: KLU for every filter bench (17 to 30 % faster, but no
-noise analysis and operating points lost over the mismatch samples, `doc/notes/calibration.md`)
-and the start-up benches at 400 ps (the gain after a latch moved 0.56 dB,
-`doc/notes/time_step.md`); kept: tran at 200 ps (45 % less, 0.05 dB). The two-tone benches run
-at a 200 ps step, checked against 50 ps (`doc/notes/time_step.md`).
+The whole `.ci/run` took 48.7 minutes of wall time and 336.2 CPU minutes (user 334.4, system
+1.8) on a clean clone of commit 0e339dc with an empty HOME and nothing else running (8 cores).
+That is still over the budget of 200 CPU minutes, though 64 CPU minutes under the 400.4 of commit
+fc565d4's run: the operating-point guide now guesses the calibration controls and follows the
+kit's corner, so the filter benches at ss_cold find their operating points by Newton (ac there
+0.2 against 6.9 minutes, im3 2.2 against 10.0, cal 5.4 against 11.5 in the clean-clone run of
+commit 01b7860, which was stopped before its end) and the slow, high-supply cal run takes 5.6
+minutes against 31.1 in fc565d4's. Transient fallbacks left in that run: osc_margin at
+ss_cold and ff_hot, cal at ff_hot and 0 C (the operating point before its calibration
+transient) and at mismatch sample 5, ac at sample 6 and im3 at sample 8
+(`doc/notes/defined_states.md`). Bringing CI within the budget is the next change's work. Tried
+and not kept before: KLU for every filter bench (17 to 30 % faster, but no noise analysis and
+operating points lost over the mismatch samples, `doc/notes/calibration.md`) and the start-up
+benches at 400 ps (the gain after a latch moved 0.56 dB, `doc/notes/time_step.md`); kept: tran
+at 200 ps (45 % less, 0.05 dB). The two-tone benches run at a 200 ps step, checked against 50 ps
+(`doc/notes/time_step.md`).

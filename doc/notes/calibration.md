@@ -338,6 +338,17 @@ Attempt 3 (gm_cpl's replica at kff 1, kept): osc_offset -0.029 MHz at ff_hot, -0
 +0.058 at ss_cold and 80 C (the same command at each corner, the uncommitted tree after
 f96c2eb with the change).
 
+In the clean-clone CI run of commit 0e339dc (whose only change here was the operating-point
+guide) the SAR at ff and 0 C selected code 103 where the run of fc565d4 selected 102. The
+operating point before the calibration transient fell back to the transient one in that run, and
+the transient's readings differ from the earlier run's in their fifth digit (the four nodes'
+peak-to-peak amplitudes by up to 3 uV); the SAR's last comparison went the other way. Not traced
+further. osc_offset read -0.210 MHz there (cal_centre 0.228 MHz), against -0.196 at code 102:
+the row sits at its limit, and the last bit decides it. osc_offset_fast_cold is listed in
+`signoff/pending` with both figures; the remaining parts at fast process (the midpoint at a
+higher kQ, -0.21 MHz at ff_hot, and the pull at a larger amplitude, -0.16 MHz) are where a fourth
+attempt would start.
+
 ## Failure: three block benches lost their rows
 
 When gm_in and gm_cpl gained their calen port (commit 61a1adc), res_match, gm_im3_closed and
