@@ -318,7 +318,8 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        cut moved that operating point. gm_cpl's replica at kff 1 (``src/gm_cpl.sp``).
      - Table "Parts of the offset" in ``doc/notes/calibration.md``; rows ``osc_offset`` and
        ``cal_centre`` at every corner, both temperature crossings and both supply crossings
-       (``_fast_low_supply``, ``_slow_high_supply``).
+       (``_fast_low_supply``, ``_slow_high_supply``); in the clean-clone CI run of b960753 all are
+       met but ``osc_offset_fast_cold`` (-0.210 MHz), listed in ``signoff/pending``.
    * - V3
      - The SAR stops up to one code below the target.
      - minor
@@ -363,8 +364,8 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - major
      - Not built yet: shared searches in merged decks, calibration blocks no larger than their
        job, fewer fallbacks to the transient operating point.
-     - The README's CPU table from the clean-clone run of fc565d4 (400.4 CPU minutes); listed in
-       ``signoff/pending`` (``ci_cpu``).
+     - The README's CPU table from the clean-clone run of 0e339dc (336.2 CPU minutes; 330.8 in
+       the run of b960753, 400.4 in that of fc565d4); listed in ``signoff/pending`` (``ci_cpu``).
    * - V9
      - 200 CPU minutes cannot close on V1 alone, and the parts still to come need their share.
      - major
