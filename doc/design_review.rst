@@ -364,8 +364,8 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
      - major
      - Not built yet: shared searches in merged decks, calibration blocks no larger than their
        job, fewer fallbacks to the transient operating point.
-     - The README's CPU table from the clean-clone run of 0e339dc (336.2 CPU minutes; 330.8 in
-       the run of b960753, 400.4 in that of fc565d4); listed in ``signoff/pending`` (``ci_cpu``).
+     - The README's CPU table from the clean-clone run of 0e339dc (336.2 CPU minutes; 330.8 and
+       360.2 in the runs of b960753 and 9d9f991, 400.4 in that of fc565d4); listed in ``signoff/pending`` (``ci_cpu``).
    * - V9
      - 200 CPU minutes cannot close on V1 alone, and the parts still to come need their share.
      - major

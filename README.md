@@ -277,11 +277,12 @@ beside the plan's budget a run.
 | model | 3 | 9.2 | 22.1 (span of each corner's folder) | 5 |
 | planted faults | cmfb_loop 3, cmfb 3, cal_tone 1, model 1, gm_cpl_cut 3 | | 17.5 (span of each fault's folder) | |
 
-The whole `.ci/run` took 48.0 minutes of wall time and 330.8 CPU minutes (user 329.2, system
-1.6) on a clean clone of commit b960753 with an empty HOME and nothing else running (8 cores),
-and ended SIGNOFF OPEN (every row it failed is listed in `signoff/pending`); the run of 0e339dc,
-whose figures and per-bench minutes are above, took 48.7 and 336.2. That is still over the
-budget of 200 CPU minutes, though 70 CPU minutes under the 400.4 of commit fc565d4's run: the operating-point guide now guesses the calibration controls and follows the
+The whole `.ci/run` took 55.2 minutes of wall time and 360.2 CPU minutes (user 358.5, system
+1.7) on a clean clone of commit 9d9f991 with an empty HOME and nothing else running (8 cores),
+and ended SIGNOFF OPEN (every row it failed is listed in `signoff/pending`). The same design and
+benches took 48.0 and 330.8 in the run of b960753, and 48.7 and 336.2 in that of 0e339dc, whose
+figures and per-bench minutes are above: runs of one tree differ by about 9 % here. That is still over the
+budget of 200 CPU minutes, though 40 to 70 CPU minutes under the 400.4 of commit fc565d4's run: the operating-point guide now guesses the calibration controls and follows the
 kit's corner, so the filter benches at ss_cold find their operating points by Newton (ac there
 0.2 against 6.9 minutes, im3 2.2 against 10.0, cal 5.4 against 11.5 in the clean-clone run of
 commit 01b7860, which was stopped before its end) and the slow, high-supply cal run takes 5.6
