@@ -16,10 +16,13 @@ setup:
 	  { echo "installing requirements.txt into $$($(PYTHON) -c 'import sys; print(sys.prefix)')"; \
 	    $(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt; }
 
-# filter AC response at typical: prints the figures and plots the response to build/ac_tt.png
+# filter AC response at typical (tt, 1.2 V, 27 C) alone, without the crossings and mismatch
+# samples: prints the figures, plots the response to build/ac_tt.png, and exits 0 once both are
+# done, whether or not every row is met
 sim: setup layout
-	signoff sim signoff/hacif.toml ac --corner tt
-	$(PYTHON) tools/plot_ac.py build/signoff/hacif.sim.ac/spec/ac/tt/ac_response.txt build/ac_tt.png
+	signoff sim signoff/hacif.toml ac --corner tt --samples 0 --at temp=27 --at vdd=1.2 --out build/sim_ac || \
+	  echo "signoff sim ended non-zero: a row above is missed or not measured"
+	$(PYTHON) tools/plot_ac.py build/sim_ac/spec/ac/tt*/ac_response.txt build/ac_tt.png
 
 # what CI runs
 test: setup pytest signoff pending

@@ -97,8 +97,8 @@ let cal_lsb = 0.6796*vdd_v/1024
 let cal_code_a = 0
 let cal_code_b = 0
 let cal_code_step = 0
-let cal_tstep = 0.84e-6
-let cal_tedge = 0.841e-6
+let cal_tstep = 0.76e-6
+let cal_tedge = 0.761e-6
 let cal_hi0 = 0
 let cal_hi1 = 0
 let cal_hi2 = 0
@@ -174,29 +174,31 @@ let cal_code_a = max(0, min(cal_code_a, 1023 - cal_code_step))
 let cal_code_b = cal_code_a + cal_code_step
 .include cal_step.inc
 
-* calibration transient, the DAC driving V_ctr: calen rises at 20 ns, code a until 0.84 us, then
-* code b. Each clock is read over 5 periods from 0.76 us, once the amplitude loop has settled
-* after its start (at tt it overshoots to 120 mV and dips to 3 mV by 0.4 us, where the limiter's
-* edges are not a clock), and from 1.18 us, 0.34 us after the step: behind the DAC's 47 kOhm at
-* ss_cold the net's 1.3 pF and the selector's 0.1 pF settle with 66 ns, and a 40 mV step needs
-* 4.8 of them for 0.5 LSB; vctr_settle_lsb is V_ctr's move from there to the run's end.
+* calibration transient, the DAC driving V_ctr: calen rises at 20 ns, code a until 0.76 us, then
+* code b. Each clock is read over 5 periods from 0.68 us, once the amplitude loop has settled
+* after its start (at tt it overshoots to 90 mV and dips to 9 mV by 0.3 us, where the limiter's
+* edges are not a clock, and stays within 0.1 mV of 24.9 mV from 0.56 us), and from 1.10 us,
+* 0.34 us after the step: behind the DAC's 47 kOhm at ss_cold the net's 1.3 pF and the selector's
+* 0.1 pF settle with 66 ns, and a 40 mV step needs 4.8 of them for 0.5 LSB; vctr_settle_lsb is
+* V_ctr's move from there to the run's end.
 * reltol 1e-3 and KLU for this run alone: the clock edges set the step, and reltol moved the
 * frequencies by about 10 kHz against 1e-4 at tt; with the sparse solver the run stopped at ff_hot
 * and 0 C ("timestep too small"), while the operating points of the other runs need the sparse
-* solver to find the filter's state (doc/notes/calibration.md)
+* solver to find the filter's state (doc/notes/calibration.md). Trapezoidal: gear's damping read
+* the oscillation 30 to 50 kHz low at 100 ps (doc/notes/time_step.md).
 alter vmans dc = 0
 alter @vcals[pwl] = [ 0 0 20n 0 20.1n $&vdd_v ]
-option reltol=1e-3 klu
-tran 100p 1.27u 0 100p
-option reltol=1e-4 sparse
-meas tran r1a0 when v(r1clk)=$&cal_half rise=1 td=0.76u
-meas tran r1a1 when v(r1clk)=$&cal_half rise=6 td=0.76u
-meas tran r2a0 when v(r2clk)=$&cal_half rise=1 td=0.76u
-meas tran r2a1 when v(r2clk)=$&cal_half rise=6 td=0.76u
-meas tran r1b0 when v(r1clk)=$&cal_half rise=1 td=1.18u
-meas tran r1b1 when v(r1clk)=$&cal_half rise=6 td=1.18u
-meas tran r2b0 when v(r2clk)=$&cal_half rise=1 td=1.18u
-meas tran r2b1 when v(r2clk)=$&cal_half rise=6 td=1.18u
+option reltol=1e-3 klu method=trap
+tran 100p 1.19u 0 100p
+option reltol=1e-4 sparse method=gear
+meas tran r1a0 when v(r1clk)=$&cal_half rise=1 td=0.68u
+meas tran r1a1 when v(r1clk)=$&cal_half rise=6 td=0.68u
+meas tran r2a0 when v(r2clk)=$&cal_half rise=1 td=0.68u
+meas tran r2a1 when v(r2clk)=$&cal_half rise=6 td=0.68u
+meas tran r1b0 when v(r1clk)=$&cal_half rise=1 td=1.10u
+meas tran r1b1 when v(r1clk)=$&cal_half rise=6 td=1.10u
+meas tran r2b0 when v(r2clk)=$&cal_half rise=1 td=1.10u
+meas tran r2b1 when v(r2clk)=$&cal_half rise=6 td=1.10u
 let f1a = 5/(r1a1 - r1a0)
 let f2a = 5/(r2a1 - r2a0)
 let f1b = 5/(r1b1 - r1b0)
@@ -209,8 +211,8 @@ let cal_wb0 = min(r1b0, r2b0)
 let cal_wb1 = max(r1b1, r2b1)
 meas tran vctr_wa avg v(vctr) from=$&cal_wa0 to=$&cal_wa1
 meas tran vctr_wb avg v(vctr) from=$&cal_wb0 to=$&cal_wb1
-meas tran vctr_b0 find v(vctr) at=1.18u
-meas tran vctr_end find v(vctr) at=1.27u
+meas tran vctr_b0 find v(vctr) at=1.10u
+meas tran vctr_end find v(vctr) at=1.19u
 let cal_va = vctr_wa
 let cal_vb = vctr_wb
 let vctr_settle_lsb = abs(vctr_b0 - vctr_end)/cal_lsb
@@ -222,10 +224,10 @@ let vd_a1 = v(xdut.xcore.a1p) - v(xdut.xcore.a1n)
 let vd_b1 = v(xdut.xcore.b1p) - v(xdut.xcore.b1n)
 let vd_a2 = v(outp) - v(outn)
 let vd_b2 = v(xdut.xcore.b2p) - v(xdut.xcore.b2n)
-meas tran pp_a1 pp vd_a1 from=1.18u to=1.27u
-meas tran pp_b1 pp vd_b1 from=1.18u to=1.27u
-meas tran pp_a2 pp vd_a2 from=1.18u to=1.27u
-meas tran pp_b2 pp vd_b2 from=1.18u to=1.27u
+meas tran pp_a1 pp vd_a1 from=1.10u to=1.19u
+meas tran pp_b1 pp vd_b1 from=1.10u to=1.19u
+meas tran pp_a2 pp vd_a2 from=1.10u to=1.19u
+meas tran pp_b2 pp vd_b2 from=1.10u to=1.19u
 let osc_amp_min_mv = 250*min(min(pp_a1, pp_b1), min(pp_a2, pp_b2))
 let osc_amp_max_mv = 250*max(max(pp_a1, pp_b1), max(pp_a2, pp_b2))
 

@@ -6,4 +6,4 @@
 * (doc/notes/calibration.md)
 .csparam cal_ref_hz = 20e6
 .csparam cal_window_ref = 200
-.csparam cal_target = 3184
+.csparam cal_target = 3186

@@ -171,7 +171,9 @@ wrdata transfer.txt (v(bp) - v(bn))/(v(ap) - v(an))
 
 * two tones
 save v(ap) v(an) v(bp) v(bn)
-tran 100p 1.5u 0 100p
+* trapezoidal at 200 ps reads the same IM3 as gear at 100 ps (doc/notes/time_step.md)
+option method=trap
+tran 200p 1.5u 0 200p
 linearize v(ap) v(an) v(bp) v(bn)
 wrdata im3.txt v(bp)-v(bn)
 wrdata im3_in.txt v(ap)-v(an)

@@ -28,7 +28,9 @@ let tchk = 19e-9
 
 * V_ctr at 0.40 V with the code kept: early envelope 20-120 ns after the kick, late 0.6-0.7 us
 alter vctl dc = 0.40
-tran 100p 0.72u 0 100p
+* trapezoidal at 200 ps: the ring-down without the damping that gear adds (doc/notes/time_step.md)
+option method=trap
+tran 200p 0.72u 0 200p
 let vabs = abs(v(outp) - v(outn))
 meas tran early_lo max vabs from=40n to=140n
 meas tran late_lo max vabs from=0.62u to=0.72u
@@ -39,7 +41,7 @@ let cm_pre_lo_mv = cm_err_mv
 
 * V_ctr at 1.00 V
 alter vctl dc = 1.00
-tran 100p 0.72u 0 100p
+tran 200p 0.72u 0 200p
 let vabs = abs(v(outp) - v(outn))
 meas tran early_hi max vabs from=40n to=140n
 meas tran late_hi max vabs from=0.62u to=0.72u

@@ -42,6 +42,9 @@ else
 end
 
 * power up at the found V_ctr and code; idle current and node common mode 1 us after each event
+* trapezoidal: no numerical damping of the 80 MHz response, so the latch decks' 800 ps keeps the
+* check tone's gain within 0.09 dB of 400 ps (doc/notes/time_step.md)
+option method=trap
 tran $&tstep $&tstop 0 $&tstep uic
 let vo = v(outp) - v(outn)
 let vi = v(sp) - v(sn)

@@ -6,6 +6,6 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 .csparam tstop=2u
 .csparam tone=0
 .csparam tmid=0
-.csparam tstep=200p
+.csparam tstep=1.6n
 .csparam vforce=0
 .include startup.inc

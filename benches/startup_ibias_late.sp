@@ -11,6 +11,6 @@ shold ibias 0 hold 0 holdsw
 .csparam tstop=3u
 .csparam tone=0
 .csparam tmid=0
-.csparam tstep=200p
+.csparam tstep=1.6n
 .csparam vforce=0
 .include startup.inc

@@ -13,7 +13,7 @@ iforcen 0 outn dc 0 pwl(0 0 1.5u 0 1.51u 0.3m 1.8u 0.3m 1.81u 0 2.8u 0 2.81u -1m
 .csparam tstart=4.0u
 .csparam tstop=4.1u
 .csparam tmid=2.8u
-.csparam tstep=200p
+.csparam tstep=800p
 .csparam tone=100m
 .csparam vforce=0.40
 .include startup.inc

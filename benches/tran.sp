@@ -21,9 +21,10 @@ save v(outp) v(outn) v(sp) v(sn)
 + v(xdut.xcore.a1p) v(xdut.xcore.a1n) v(xdut.xcore.b1p) v(xdut.xcore.b1n) v(xdut.xcore.b2p) v(xdut.xcore.b2n) v(xdut.xcore.vcm)
 .include tune.inc
 
-* power up from zero at the found V_ctr and code, then the tone; 200 ps as the two-tone benches
-* (doc/notes/time_step.md)
-tran 200p 2.8u 0 200p uic
+* power up from zero at the found V_ctr and code, then the tone; trapezoidal at 400 ps as the
+* start-up benches (doc/notes/time_step.md)
+option method=trap
+tran 800p 2.8u 0 800p uic
 let vo = v(outp) - v(outn)
 let vi = v(sp) - v(sn)
 meas tran vo_pp pp vo from=2.4u to=2.8u

@@ -14,6 +14,16 @@ let tune_err = 1e9
 let tune_n = 0
 let tune_pass = 0
 let tune_target = 20*log10(0.168*15/2)
+let tune_step_db = 1.3
+let tune_g0 = 0
+let tune_g0_ok = 0
+let tune_gc = 0
+let tune_glo = 0
+let tune_ghi = 0
+let tune_clo = -1
+let tune_chi = -1
+let tune_p = 0
+let tune_off = 0
 let tune_slope = 100e6
 let tune_k = 0
 let tune_done = 0
@@ -49,31 +59,84 @@ if $?state_vcm = 0
 end
 * every AC run also keeps its operating point as a plot of its own, read by the state check
 option keepopinfo
-* the 30 AC runs of the search: the first centring ends by its 12th, the trim takes 8
+* the 30 AC runs of the search: the first centring ends by its 12th, the trim takes 2 to 8
 let tune_cap = 12
 
 * centre, trim at the centred V_ctr, centre again
 while tune_pass < 3
   if tune_pass = 1
-    let tune_c = 0
-    let tune_bestd = 1e9
-    while tune_c < 8
-      let tune_b2 = floor(tune_c/4)
-      let tune_b1 = floor(tune_c/2) - 2*tune_b2
-      let tune_b0 = tune_c - 2*floor(tune_c/2)
-      alter vqs0 dc = $&tune_b0
-      alter vqs1 dc = $&tune_b1
-      alter vqs2 dc = $&tune_b2
-      ac lin 1 80meg 80meg
-      let tune_n = tune_n + 1
-      .include state_ac.inc
-      let state_cm_mv = max(state_cm_mv, state_now_mv)
-      let tune_d = abs(db(v(outp)-v(outn)) - tune_target)
-      if tune_d < tune_bestd - 0.01 and state_now_mv <= state_bound_mv
-        let tune_bestd = tune_d
-        let tune_best = tune_c
+    * The gain at 80 MHz rises with the code by 0.9 to 1.5 dB a step at every corner and
+    * mismatch sample, so the code nearest the target is one of the two about its crossing:
+    * a guess from the centring's last run (code 0 at the same V_ctr), then a walk to the
+    * crossing. A run off the working state falls back to all eight codes.
+    let tune_off = 0
+    if tune_g0_ok = 1
+      let tune_c = 0
+      let tune_gc = tune_g0
+    else
+      let tune_c = 3
+      .include trim_code.inc
+    end
+    let tune_p = floor(tune_c + (tune_target - tune_gc)/tune_step_db + 0.5)
+    let tune_p = max(0, min(7, tune_p))
+    if tune_p <> tune_c
+      let tune_c = tune_p
+      .include trim_code.inc
+    end
+    let tune_clo = -1
+    let tune_chi = -1
+    if tune_gc >= tune_target
+      let tune_chi = tune_c
+      let tune_ghi = tune_gc
+      while tune_c > 0 and tune_clo < 0 and tune_off = 0
+        let tune_c = tune_c - 1
+        .include trim_code.inc
+        if tune_gc < tune_target
+          let tune_clo = tune_c
+          let tune_glo = tune_gc
+        else
+          let tune_chi = tune_c
+          let tune_ghi = tune_gc
+        end
       end
-      let tune_c = tune_c + 1
+    else
+      let tune_clo = tune_c
+      let tune_glo = tune_gc
+      while tune_c < 7 and tune_chi < 0 and tune_off = 0
+        let tune_c = tune_c + 1
+        .include trim_code.inc
+        if tune_gc >= tune_target
+          let tune_chi = tune_c
+          let tune_ghi = tune_gc
+        else
+          let tune_clo = tune_c
+          let tune_glo = tune_gc
+        end
+      end
+    end
+    * the nearer of the two, the lower on a tie within 0.01 dB
+    if tune_clo < 0
+      let tune_best = tune_chi
+    else
+      let tune_best = tune_clo
+      if tune_chi >= 0
+        if tune_ghi - tune_target < tune_target - tune_glo - 0.01
+          let tune_best = tune_chi
+        end
+      end
+    end
+    if tune_off = 1
+      let tune_c = 0
+      let tune_bestd = 1e9
+      while tune_c < 8
+        .include trim_code.inc
+        let tune_d = abs(tune_gc - tune_target)
+        if tune_d < tune_bestd - 0.01 and state_now_mv <= state_bound_mv
+          let tune_bestd = tune_d
+          let tune_best = tune_c
+        end
+        let tune_c = tune_c + 1
+      end
     end
     let tune_code = tune_best
     let tune_b2 = floor(tune_code/4)
@@ -111,11 +174,16 @@ while tune_pass < 3
       meas ac tune_fl when tune_g=tune_lev rise=1
       meas ac tune_fh when tune_g=tune_lev fall=last
       let tune_ok = 0
+      let tune_g0_ok = 0
       if tune_fl > 0 and tune_fh > 0 and tune_on = 1
         let tune_ok = 1
       end
       if tune_ok = 1
         let tune_good = 1
+        if tune_pass = 0 and tune_ran_wide = 0
+          let tune_g0 = tune_g[60]
+          let tune_g0_ok = 1
+        end
         let tune_vgood = tune_v
         let tune_fc = (tune_fl + tune_fh)/2
         let tune_err = abs(tune_fc - 80e6)

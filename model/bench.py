@@ -46,7 +46,11 @@ def block_bench(folder, point, vdd, code, env, name, kind="dm", full=True):
                               with_dc=full, with_noise=full)
     sub = os.path.join(folder, name)
     os.makedirs(sub, exist_ok=True)
-    log = blocks.run(text, sub, "blocks")
+    # the dm benches run many analyses over one circuit, each with its own operating point, so they
+    # start from a first one; the common-mode and tone benches run one or two, and the common-mode
+    # netlist's 2607 guesses cost more a Newton iteration than they save (doc/notes/time_step.md)
+    run = blocks.run_guided if kind == "dm" else blocks.run
+    log = run(text, sub, "blocks")
     if "blocks done" not in log:
         raise blocks.BlockError(f"the block bench {name} stopped before its end")
     return sub, parts

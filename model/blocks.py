@@ -272,6 +272,38 @@ def run(deck_text, folder, name):
     return log
 
 
+GUESS_LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def run_guided(deck_text, folder, name):
+    """Run one block deck after a first operating point of the same circuit, whose node voltages
+    start every later analysis as `.nodeset` lines; the log's text, or BlockError.
+
+    Each ngspice analysis finds its own operating point, from zero: the dm bench's op, AC, DC
+    sweep and 27 noise runs took about 430 Newton iterations each at tt. From the first run's
+    node voltages they take a few, and the results read the same (doc/notes/time_step.md). The
+    guesses carry seven digits, as ngspice prints them: with nine, the dm bench's first operating
+    point at tt took 2091 iterations and source stepping, against 5 with four to eight.
+    """
+    head, control = deck_text.split(".control", 1)
+    probe = head + ".control\nset width=400\nop\nprint all\necho \"guess done\"\n.endc\n.end\n"
+    log = run(probe, folder, f"{name}_guess")
+    if "guess done" not in log:
+        raise BlockError(f"the operating point of {name}.sp stopped before its end")
+    guesses = []
+    for line in log.splitlines():
+        match = GUESS_LINE.match(line.strip())
+        if match and "#" not in match.group(1) and match.group(1) != "TEMP":
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise BlockError(f"{name}_guess.log: {line.strip()} is not a node voltage") from error
+            guesses.append(f".nodeset v({match.group(1)})={value:.7g}")
+    if not guesses:
+        raise BlockError(f"{name}_guess.log holds no node voltage")
+    return run(head + "\n".join(guesses) + "\n.control" + control, folder, name)
+
+
 def read_columns(path, names, complex_values):
     """Read a wrdata file written with wr_singlescale and wr_vecnames: scale and named vectors."""
     try:

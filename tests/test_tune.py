@@ -52,6 +52,7 @@ def test_state_within_the_bound(tmp_path):
 
 
 def test_off_the_working_state(tmp_path):
-    print("resonator 1 at 300 mV from vcm at every V_ctr: each centring stops on its first run, 1000 MHz")
+    print("resonator 1 at 300 mV from vcm at every V_ctr: each centring stops on its first run, 1000 MHz;")
+    print("the trim's guess (code 3, then the code its gain points to) is off the state, so it reads all eight")
     error, runs, state = search(tmp_path, "80meg", cmoff=0.3)
-    assert error == 1000 and runs == 1 + 8 + 1 and abs(state - 300) < 1e-6
+    assert error == 1000 and runs == 1 + 2 + 8 + 1 and abs(state - 300) < 1e-6

@@ -165,7 +165,7 @@ on the pending list.
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages if any is missing, runs the filter's AC bench at typical, prints its figures and plots `build/ac_tt.png` |
+| `make sim` | installs the Python packages if any is missing, runs the filter's AC bench once at typical (tt, 1.2 V, 27 C; not its crossings or mismatch samples), prints its figures, plots `build/ac_tt.png`, and exits 0 once both are done (a missed row is printed, not an error); about a minute |
 | `make test` | what CI runs: the same set-up, the pytest cases, the layout, `signoff run` whole on every configuration in `signoff/`, then `signoff/pending` |
 
 Both commands start with `make setup`, which installs `requirements.txt` with the Python that
@@ -196,7 +196,7 @@ the filter itself. A calibration runs in four steps:
 3. The tuning logic (not built yet) counts both edges of each clock over 200 cycles of the 20 MHz
    reference (10 us; the sum of the two counts is 40 a MHz of the resonators' mean frequency) and
    sets the ten bits of `vdac` from the top: a bit is kept while the sum is below the target,
-   3184 counts (`benches/cal_target.inc`, a mean of 79.600 MHz), which absorbs the oscillation's
+   3186 counts (`benches/cal_target.inc`, a mean of 79.650 MHz), which absorbs the oscillation's
    offset from the normal-mode centre measured at tt.
 4. calen low returns the filter to normal mode at the code's V_ctr.
 

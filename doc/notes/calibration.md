@@ -24,12 +24,16 @@ which the logic shares:
 |---|---|
 | reference | 20 MHz |
 | window | 200 reference cycles |
-| target | 3184 counts (a mean oscillation frequency of 79.600 MHz) |
+| target | 3186 counts (a mean oscillation frequency of 79.650 MHz) |
 
-The target comes from the short route at tt: the oscillators' line crossed the normal-mode
-centre of the search (80.002 MHz at V_ctr 0.5919 V) at 79.589 MHz, 0.41 MHz below it, so the
-target was set to 3184 counts, the nearest count. The row `osc_offset` holds the remainder at
-every corner, crossing and sample to 0.2 MHz.
+The target comes from the short route at tt (cal bench, `signoff sim --corner tt --samples 0`,
+trapezoidal cal transient, tree of dcbc813 with that transient, 2026-12-25): the oscillators' line
+(77.559 MHz at the first window's V_ctr of 0.5723 V, 103.8 MHz/V) crossed the normal-mode centre
+of the search (80.002 MHz at V_ctr 0.5925 V) at 79.661 MHz, 0.341 MHz below it, so the target is
+3186 counts, the nearest count. The row `osc_offset` holds the remainder at every corner, crossing
+and sample to 0.2 MHz. It was 3184 counts while the cal transient used gear, whose damping read
+the oscillation 31 to 48 kHz low (doc/notes/time_step.md, "Trapezoidal integration in the
+transients").
 
 ## The short route
 
@@ -40,8 +44,8 @@ mismatch samples, and once with a tone on the input (`benches/cal_tone.sp`):
 1. The bench's own search (`benches/tune.inc`) centres the filter in normal mode and trims it.
 2. One transient in calibration with `vdac` driving V_ctr through the selector `vsel` (manual
    low): calen rises at 20 ns; the DAC holds code a, about 20 mV under the found V_ctr on its
-   transfer, until 0.84 us and code b, 40 mV (50 LSB at 1.2 V) above it, after. Five periods of
-   each clock from 0.76 us and from 1.18 us give each oscillator's frequency in each window, and
+   transfer, until 0.76 us and code b, 40 mV (50 LSB at 1.2 V) above it, after. Five periods of
+   each clock from 0.68 us and from 1.10 us give each oscillator's frequency in each window, and
    each window's frequency is paired with that window's mean V_ctr; so a line for each.
 3. The SAR runs on those lines as the logic does, in normal mode with manual high, so that the
    pin holds the filter at the found V_ctr and the DAC's output is unloaded: for each trial code,

@@ -154,3 +154,13 @@ bench then ran at tt, ss_cold and ff_hot, their temperature crossings and both s
 of each (`signoff sim signoff/hacif.toml ac --corner ss_cold,tt,ff_hot --samples 0`) without a
 fallback; ss at 1.32 V took 23 CPU seconds with no stepping; ff at 0 C still stepped twice (103
 s). Every figure of the run matched the run before the change to 0.001 dB and 0.0002 MHz.
+
+## Every node guessed
+The guide above names 40 nets; every other node started Newton from the devices' own values, about
+220 iterations an operating point at tt. `tools/nodeset_fit.py` now also fits every other node
+of the filter to the same 27 operating points (`benches/nodeset_nodes.inc`, 341 nodes, worst
+residual 50 mV, the fit having no temperature term), without gm_main's inner nodes (extracted in
+the benches, with other names) and the Q-trim cells' bit nets (they follow the trim code; fitted
+at code 3 they sent the operating point at ss_cold and code 0 to the transient fallback). Over
+the ac bench's 15 runs the source steppings went from 4 to 0 and the transient fallbacks from 1
+to 0, in 209 against 470 CPU seconds, with the same figures (`doc/notes/time_step.md`).
