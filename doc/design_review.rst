@@ -318,8 +318,9 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        cut moved that operating point. gm_cpl's replica at kff 1 (``src/gm_cpl.sp``).
      - Table "Parts of the offset" in ``doc/notes/calibration.md``; rows ``osc_offset`` and
        ``cal_centre`` at every corner, both temperature crossings and both supply crossings
-       (``_fast_low_supply``, ``_slow_high_supply``); in the clean-clone CI run of b960753 all are
-       met but ``osc_offset_fast_cold`` (-0.210 MHz), listed in ``signoff/pending``.
+       (``_fast_low_supply``, ``_slow_high_supply``); in the clean-clone CI run of 5c7e6bf all are
+       met (``osc_offset_fast_cold`` -0.159 MHz at code 102; -0.210 MHz at code 103 in the run of
+       b960753).
    * - V3
      - The SAR stops up to one code below the target.
      - minor
@@ -362,13 +363,21 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
    * - V5
      - CI is over its budget of 200 CPU minutes, so a machine of 2 cores could not land it.
      - major
-     - Not built yet: shared searches in merged decks, calibration blocks no larger than their
-       job, fewer fallbacks to the transient operating point.
-     - The README's CPU table from the clean-clone run of 0e339dc (336.2 CPU minutes; 330.8 and
-       360.2 in the runs of b960753 and 9d9f991, 400.4 in that of fc565d4); listed in ``signoff/pending`` (``ci_cpu``).
+     - The trapezoidal rule at longer steps in the transients (power-up 1.6 ns, latch and tran
+       800 ps, kick 200 ps, calibration 100 ps with KLU), the Q trim from a guess and a short walk,
+       every filter node guessed in the AC benches, the model's block benches started from their
+       netlist's operating point, each checked against the tighter setting on the rows it touches
+       (``doc/notes/time_step.md``). Not built yet: merged decks with one search, and calibration
+       blocks that settle sooner, which the short route's share needs.
+     - The README's CPU budget from the clean-clone run of 5c7e6bf on two cores: 346.7 CPU
+       minutes and 177.4 minutes of wall time, every row at its corners and samples (360.2 on
+       eight cores in the run of 9d9f991); still over, listed in ``signoff/pending`` (``ci_cpu``).
    * - V9
      - 200 CPU minutes cannot close on V1 alone, and the parts still to come need their share.
      - major
-     - Not built yet: the split of the 200 minutes among the parts, with the levers of V5.
+     - The architecture's split of the 200 minutes (filter benches 95, block benches 20, model
+       15, short route 40, assembled run 15, logic 10, drawn blocks 5) set beside each bench's
+       minutes in the README's CPU budget. Not met yet: the short route took 151.2, the filter
+       benches 122.2, the block benches 40.5 and the model 36.4.
      - The same run and pending line as V5.
 

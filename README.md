@@ -43,8 +43,8 @@ datasheet.
 
 | row (specification) | limit | worst over tt, ss_cold, ff_hot | at | netlist | status |
 |---|---|---|---|---|---|
-| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 2.11 dB | tt | extracted gm_main | met |
-| the same at every corner | 0 to 6 dB | 2.11 dB (up to 2.52) | tt | extracted gm_main | met |
+| 80 MHz tone through the filter, transient, tt | 0 to 6 dB | 2.20 dB | tt | extracted gm_main | met |
+| the same at every corner | 0 to 6 dB | 2.20 dB (up to 2.61) | tt | extracted gm_main | met |
 | centre error after the V_ctr search | at most 0.4 MHz | 0.010 MHz | ff_hot | extracted gm_main | met |
 | the same at fast process, 1.08 V, 80 C; slow process, 1.32 V, 0 C | at most 0.4 MHz | 0.040 MHz; 0.023 MHz | ff_hot at 1.08 V; ss_cold at 1.32 V | extracted gm_main | met |
 | gain at 80 MHz | 0 to 6 dB | 2.18 dB (up to 2.62) | tt | extracted gm_main | met |
@@ -59,7 +59,7 @@ datasheet.
 | node common mode 1 us after the supply ramp | at most 60 mV | 7.5 mV | ss_cold | extracted gm_main | met |
 | common-mode loop phase margin | at least 50 deg | 67.3 deg | ss_cold | extracted gm_main | met |
 | ring-down after a kick, V_ctr 0.40 V | at most -20 dB | -27.4 dB | ss_cold | extracted gm_main | met |
-| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -70.7 dB | ss_cold | extracted gm_main | met |
+| ring-down after a kick, V_ctr 1.00 V | at most -20 dB | -70.6 dB | ss_cold | extracted gm_main | met |
 | model IM3 against the transistors, typical two-tone point | at most 3 dB | 0.16 dB (model -48.83, transistors -48.67 dBc) | tt | model | met |
 | stretch: IM3 at 100 mVpp per tone | at most -40 dBc | -31.5 dBc (-36.7 at best) | ss_cold | extracted gm_main | missed |
 | stretch: noise at tt | at most 120 nV/rtHz | 101.1 nV/rtHz | tt | extracted gm_main | met |
@@ -70,18 +70,18 @@ Calibration below; the calibrated centre is taken in normal mode, on the same ne
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| calibrated centre, tt, ss_cold, ff_hot (`cal_centre`) | at most 0.3 MHz | 0.077 MHz (0.032 at tt, 0.003 at ff_hot) | ss_cold | met |
+| calibrated centre, tt, ss_cold, ff_hot (`cal_centre`) | at most 0.3 MHz | 0.032 MHz (0.027 at ss_cold, 0.003 at ff_hot) | tt | met |
 | the same, slow process at 80 C (`cal_centre_slow_hot`) | at most 0.3 MHz | 0.057 MHz | ss_cold, 80 C | met |
-| the same, fast process at 0 C (`cal_centre_fast_cold`) | at most 0.3 MHz | 0.228 MHz (code 103) | ff_hot, 0 C | met |
+| the same, fast process at 0 C (`cal_centre_fast_cold`) | at most 0.3 MHz | 0.051 MHz (code 102) | ff_hot, 0 C | met |
 | the same, fast process at 1.08 V; slow process at 1.32 V (`_fast_low_supply`, `_slow_high_supply`) | at most 0.3 MHz | 0.036 MHz; 0.070 MHz | ff_hot at 1.08 V; ss_cold at 1.32 V | met |
 | the same over the eight mismatch samples (`cal_centre_mismatch`) | at most 0.3 MHz | not measured in sample 5 (no oscillation on resonator 2); 0.014 to 0.049 MHz in the other seven | tt sample 5 | open (pending) |
 | the same with a 50 mVpp tone at 80.5 MHz on the input (`cal_centre_tone`) | at most 0.3 MHz | 0.032 MHz | tt | met |
 | oscillation amplitude, peak a side, corners and crossings | 15 to 35 mV | 21.1 to 33.8 mV | ss_cold, ff_hot | met |
-| the same over the mismatch samples (`osc_amplitude_lo/hi_mismatch`) | 15 to 35 mV | 0.009 mV (sample 5, resonator 2); 21.1 to 40.8 mV in the others | tt samples 5 and 2 | open (pending) |
-| oscillation less normal-mode centre, less the target's offset (`osc_offset`) | -0.2 to 0.2 MHz | +0.047 MHz (+0.012 at tt, -0.024 at ff_hot) | ss_cold | met |
-| the same at the crossings (`_slow_hot`, `_fast_cold`) | -0.2 to 0.2 MHz | +0.058 MHz; -0.210 MHz (code 103; -0.196 at code 102 in the run of fc565d4) | ss_cold 80 C; ff_hot 0 C | met; missed (pending) |
-| the same at the supply crossings (`_fast_low_supply`, `_slow_high_supply`) | -0.2 to 0.2 MHz | +0.003 MHz; +0.007 MHz | ff_hot at 1.08 V; ss_cold at 1.32 V | met |
-| the same over the mismatch samples (`osc_offset_mismatch`) | -0.2 to 0.2 MHz | not measured in sample 5; -0.084 to +0.034 MHz in the other seven | tt | open (pending) |
+| the same over the mismatch samples (`osc_amplitude_lo/hi_mismatch`) | 15 to 35 mV | 0.022 mV (sample 5, resonator 2); 21.1 to 40.8 mV in the others | tt samples 5 and 2 | open (pending) |
+| oscillation less normal-mode centre, less the target's offset (`osc_offset`) | -0.2 to 0.2 MHz | +0.043 MHz (+0.009 at tt, -0.029 at ff_hot) | ss_cold | met |
+| the same at the crossings (`_slow_hot`, `_fast_cold`) | -0.2 to 0.2 MHz | +0.061 MHz; -0.159 MHz (code 102) | ss_cold 80 C; ff_hot 0 C | met |
+| the same at the supply crossings (`_fast_low_supply`, `_slow_high_supply`) | -0.2 to 0.2 MHz | -0.009 MHz; +0.003 MHz | ff_hot at 1.08 V; ss_cold at 1.32 V | met |
+| the same over the mismatch samples (`osc_offset_mismatch`) | -0.2 to 0.2 MHz | not measured in sample 5; -0.112 to +0.024 MHz in the other seven | tt | open (pending) |
 | worst node common mode at the cal bench's operating points (`cal_state_cm`) | at most 50 mV | 7.5 mV | ss_cold | met |
 | start-up margin at code 0, V_ctr 1.00 V (`osc_margin`) | at least 1.5 | 2.16 | ss_cold | met |
 | gm_cpl's transconductance cut against on, 80 MHz (`cpl_cut`) | at most 1 % | 0.79 % | ss_cold | met |
@@ -99,44 +99,44 @@ transistors' within 0.0011 dB and 0.0003 MHz at every corner (rows `model_gain` 
 `model_centre`, limits 0.2 dB and 0.1 MHz; 0.18 dB and 0.016 MHz while the benches carried 100
 MOhm on every node), and its IM3 within 0.16 dB at tt (only tt is a row).
 
-Of the project's own rows (`signoff/hacif.toml`), nine are open and listed in
+Of the project's own rows (`signoff/hacif.toml`), eight are open and listed in
 `signoff/pending`. gm_main's own IM3 between two resonator nodes over the eight mismatch samples
 reaches -68.49 dBc at worst against the plan's -75 dBc (four samples miss it), while the same cell
 gives -82.36, -75.96 and -75.89 dBc at tt, ss_cold and ff_hot; the spread follows the bench's
 open low-frequency path at node b rather than the cell's null, and three recorded mends of the
 cell missed it (`doc/notes/cell_im3.md`). In the filter's closed resonator, referred to one cell,
-gm_main gives -79.39, -74.7 and -76.25 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75 dBc
+gm_main gives -79.39, -74.7 and -76.61 dBc at tt, ss_cold and ff_hot, and ss_cold misses -75 dBc
 by 0.3 dB (`doc/notes/cm_beat.md`). The oscillation's offset at fast process and 0 C reads
--0.210 MHz against -0.2 at the code the SAR selected there (103); the run of fc565d4 selected 102
-and read -0.196, so the row sits at its limit, and three recorded attempts on the offset at fast
-process reached no further (`doc/notes/calibration.md`). The slow, high-supply crossing (ss_cold
+-0.159 MHz at code 102, against -0.210 MHz at code 103 in the run of 0e339dc, before the
+calibration transient moved to the trapezoidal rule and the target count with it
+(`doc/notes/calibration.md`, `doc/notes/time_step.md`). The slow, high-supply crossing (ss_cold
 at 1.32 V) is measured since the operating-point guide follows the kit's corner
 (`doc/notes/operating_point.md`), and its four rows are met. In mismatch sample 5 resonator
 2's oscillator did not start, so the three calibration rows over the samples have no value there;
 in the other samples the oscillators' amplitude passes 35 mV in six (`doc/notes/calosc.md`), and
 ripple and resonator match over the mismatch samples wait for the drawn blocks' matching. The
 oscillation's offset from the normal-mode centre is within 0.2 MHz at every corner and crossing
-but fast process at 0 C (`doc/notes/calibration.md`, "Parts of the offset"). The filter's own rows of
+(`doc/notes/calibration.md`, "Parts of the offset"). The filter's own rows of
 the specification are met at every corner and sample. The others are met, among them the
 closed-loop common-mode step overshoot (7.0 % at worst against 18 %), the model's own IM3 at tt
 (-48.83 dBc against -40, the row of the second planted circuit fault), the search error of every
 filter bench from two measured -3 dB edges (at most 0.0095 MHz), the IM3 bench's tone gains
 against its small-signal gain (0.31 dB at worst) and the 80 MHz gain after a forced latch with
-V_ctr held at 0.40 V (0.67 dB at ss_cold, limit 1 dB). Of the five planted circuit faults (CMFB
+V_ctr held at 0.40 V (0.32 dB at ss_cold, limit 1 dB). Of the five planted circuit faults (CMFB
 inputs swapped, CMFB zero resistor too long, gm_in's scale with its decimal point one place off,
 the coupling cells' enable tied low so that they stay on in calibration, and a cut coupling cell
 that still conducts, `tests/faults/cpl_inner_to_vss.patch`: its inner nets tied to vss in place
 of vcm, `doc/notes/cut_cells.md`) and the layout fault, the run below caught all six.
 
 All figures are from the sign-off run `signoff run signoff/hacif.toml` in `.ci/run` on a clean
-clone of commit 0e339dc with an empty HOME, 2026-12-25, whose own table is
-`build/signoff/hacif/spec/table.md`. That run ended SIGNOFF FAIL on one row not listed then,
-`osc_offset_fast_cold` (-0.210 MHz, above); every other row it failed was listed in
-`signoff/pending`. The row is listed since, with no other change to the design or the benches.
-signoff's table labels every row "on the schematic", the model's rows too; its notes and the
+clone of commit 5c7e6bf with an empty HOME on 2 cores, 2026-12-25, whose own table is
+`build/signoff/hacif/spec/table.md`. That run ended SIGNOFF OPEN: every row it failed is listed
+in `signoff/pending`. signoff's table labels every row "on the schematic", the model's rows too; its notes and the
 netlists of that run show gm_main extracted in every instance (58 devices a cell) and list the
-other blocks as simulated from their SPICE. The datasheet (`make datasheet`) is still that of
-commit 839fd2b's run. Each block's shortest bench and the filter's AC bench were also run once at
+other blocks as simulated from their SPICE. The datasheet (`make datasheet`) is generated from
+that run; its cells of the calibration rows over the mismatch samples read "no figure" in every
+sample, since the run gave those rows no value (sample 5 stopped them), though the other seven
+samples printed theirs (above). Each block's shortest bench and the filter's AC bench were also run once at
 the crossings of supply with process and temperature and of passives with transistors
 (`doc/crossings.md`, `make crossings`, on commit 6d80b01, before the calibration blocks; those
 blocks are not in that table yet).
@@ -250,48 +250,59 @@ V_ctr comes from the vctr pin, calen is tied low, and the trim code is three sta
 
 ## CPU budget
 
-Minutes of each bench's runs inside the CI run above (eight runs at a time on 8 cores, one
-ngspice thread each, so about one CPU each; each run's time from its deck to its last output),
-beside the plan's budget a run.
+The whole `.ci/run` took 346.7 CPU minutes (user 345.0, system 1.6) and 177.4 minutes of wall
+time on a clean clone of commit 5c7e6bf with an empty HOME, run on two of the machine's cores
+(`taskset -c 0,1`) with nothing else running, 2026-12-25, and ended SIGNOFF OPEN (every row it
+failed is listed in `signoff/pending`). That is over the budget of 200 CPU minutes, and on two
+cores over CI's 120 minutes, so the budget stays open in `signoff/pending` (`ci_cpu`). The
+machine's speed moves this figure: a clean-clone run of the same commit on the same two cores,
+cut off by a restart of the machine about 38 minutes in, logged each im3 run at 2.3 minutes at
+most against 3.8 here, and the eight-core runs of 9d9f991 (360.2 CPU minutes, 55.2 of wall
+time), b960753 (330.8) and 0e339dc (336.2), with eight runs at a time and before the levers of
+`doc/notes/time_step.md`, read the im3 bench at tt in 2.9 minutes.
 
-| bench | runs in CI | minutes at tt, one run | all its runs | plan's budget (minutes a run) |
+Minutes of each bench's runs inside the run above (two runs at a time, one ngspice thread each,
+so about one CPU each; each run's time from its deck to its last output; the model's and the
+faults' from the span of their folders), grouped as the architecture's CPU budget splits the
+200 minutes:
+
+| part (budget, CPU minutes) | bench | runs in CI | minutes at tt, one run | all its runs |
 |---|---|---|---|---|
-| gm_dc, bias_dc, negres_dc, cmfb_loop, gm_cpl_cut | 3 each | under 0.2 | 0.6 | 1.5 (gm_dc) |
-| gm_im3 | 3 and 8 mismatch samples | 2.0 | 19.5 | (within gm_dc's group) |
-| gm_im3_closed | 3 | 0.9 | 2.5 | |
-| ac | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 0.7 | 12.6 | 1.5 |
-| trim | 3 | 1.5 | 2.9 | |
-| res_match | 3 and 8 mismatch samples | 0.1 | 0.5 | |
-| im3 | 3 and 8 mismatch samples | 2.9 | 33.6 | 4 |
-| im3_big | 3 | 3.5 | 8.9 | 4 |
-| noise | 3 | 0.8 | 1.2 | 1.5 |
-| tran | 3 | 3.6 | 10.1 | 4 |
-| startup | 3 | 2.9 | 7.7 | 3 |
-| startup_ibias_late, startup_vctr_late | 3 each | 4.2, 4.3 | 22.8 | 3 |
-| startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 6.1 to 6.3 | 51.9 | 3 |
-| kick | 3 | 3.8 | 10.6 | 4 |
-| cmfb | 3 | 2.2 | 4.8 | 1.5 |
-| vdac, sq, osc_margin | 3 each | 0.2 to 0.3 | 2.4 | |
-| cal | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 6.8 | 99.3 (5.6 at ss_cold and 1.32 V) | |
-| cal_tone | 1 | 6.6 | 6.6 | |
-| model | 3 | 9.2 | 22.1 (span of each corner's folder) | 5 |
-| planted faults | cmfb_loop 3, cmfb 3, cal_tone 1, model 1, gm_cpl_cut 3 | | 17.5 (span of each fault's folder) | |
+| filter benches in normal mode with their faults (95): 122.2 | im3 | 3 and 8 mismatch samples | 3.8 | 41.2 |
+| | im3_big | 3 | 3.8 | 11.4 |
+| | startup, startup_ibias_late, startup_vctr_late | 3 each | 0.7, 0.9, 0.9 | 7.8 |
+| | startup_latch, startup_latch_vlo, startup_latch_vhi | 3 each | 2.5 to 2.7 | 23.1 |
+| | kick | 3 | 2.4 | 7.6 |
+| | cmfb, and its fault (CMFB zero resistor too long) | 3 and 3 | 3.2 | 6.6 and 10.9 |
+| | tran | 3 | 1.7 | 5.0 |
+| | ac | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 0.3 | 4.8 |
+| | trim, noise, res_match | 3, 3, 3 and 8 mismatch samples | 0.7, 0.3, 0.1 | 3.8 |
+| block benches with their samples (20): 40.5 | gm_im3 | 3 and 8 mismatch samples | 2.5 | 29.4 |
+| | gm_im3_closed | 3 | 1.7 | 4.6 |
+| | osc_margin, sq, vdac | 3 each | 0.5, 0.6, 0.4 | 5.2 |
+| | gm_dc, bias_dc, negres_dc, cmfb_loop, gm_cpl_cut and two faults | 3 each | under 0.3 | 1.3 |
+| model (15): 36.4 | model, and its fault (gm_in's scale) | 3 and 1 | 9.5 | 26.6 and 9.8 |
+| short route with its fault (40): 151.2 | cal | 3, 2 at the temperature crossings, 2 at the supply crossings and 8 mismatch samples | 8.3 | 131.5 |
+| | cal_tone, and its fault (coupling cells' enable tied low) | 1 and 1 | 9.2 | 9.2 and 10.5 |
 
-The whole `.ci/run` took 55.2 minutes of wall time and 360.2 CPU minutes (user 358.5, system
-1.7) on a clean clone of commit 9d9f991 with an empty HOME and nothing else running (8 cores),
-and ended SIGNOFF OPEN (every row it failed is listed in `signoff/pending`). The same design and
-benches took 48.0 and 330.8 in the run of b960753, and 48.7 and 336.2 in that of 0e339dc, whose
-figures and per-bench minutes are above: runs of one tree differ by about 9 % here. That is still over the
-budget of 200 CPU minutes, though 40 to 70 CPU minutes under the 400.4 of commit fc565d4's run: the operating-point guide now guesses the calibration controls and follows the
-kit's corner, so the filter benches at ss_cold find their operating points by Newton (ac there
-0.2 against 6.9 minutes, im3 2.2 against 10.0, cal 5.4 against 11.5 in the clean-clone run of
-commit 01b7860, which was stopped before its end) and the slow, high-supply cal run takes 5.6
-minutes against 31.1 in fc565d4's. Transient fallbacks left in that run: osc_margin at
-ss_cold and ff_hot, cal at ff_hot and 0 C (the operating point before its calibration
-transient) and at mismatch sample 5, ac at sample 6 and im3 at sample 8
-(`doc/notes/defined_states.md`). Bringing CI within the budget is the next change's work. Tried
-and not kept before: KLU for every filter bench (17 to 30 % faster, but no noise analysis and
-operating points lost over the mismatch samples, `doc/notes/calibration.md`) and the start-up
-benches at 400 ps (the gain after a latch moved 0.56 dB, `doc/notes/time_step.md`); kept: tran
-at 200 ps (45 % less, 0.05 dB). The two-tone benches run at a 200 ps step, checked against 50 ps
-(`doc/notes/time_step.md`).
+The rest (pytest, the layout, gm_main's DRC, LVS and extraction) took under 2 minutes. The
+transients set these figures: device evaluation is most of a transient's time, and the filter
+in normal mode carries the calibration blocks (calosc, sq and sq_load: 314 of its 1007 MOSFETs).
+The short route's 1.19 us calibration transient at 100 ps (12091 time points at tt) is set by
+the amplitude loop's settling (0.56 us at tt) and the DAC's settling after the code step (0.34
+us), so its share of the budget needs those blocks' design, not the bench's settings. Runs over
+the architecture's 6 minutes: every cal run (6.7 to 10.9), cal_tone, and each corner of the
+model bench (8.2 to 9.5, of which 3.6 to 3.9 is its transistor two-tone run, which it repeats at
+ss_cold and ff_hot where no row reads it).
+
+Kept since the run of 9d9f991 (`doc/notes/time_step.md`): the trapezoidal rule at longer
+steps in the transients (the power-up benches 1.6 ns, the latch benches and tran 800 ps, kick
+200 ps, the calibration transient 100 ps with KLU), the Q trim from a guess and a short walk,
+every filter node guessed in the AC benches, and the model's block benches started from their
+netlist's operating point; every row keeps its corners and samples. Tried and not kept: a
+looser reltol (the fixed maximum step sets the count of time points), KLU for every filter bench
+(no noise analysis, and operating points lost over the mismatch samples), KLU for the start-up
+transients (no saving), the two-tone benches with the trapezoidal rule at 400 ps (0.66 dB off
+at tt) or with 0.3 us of settling (0.31 dB off), the calibration transient at 200 ps (clocks up
+to 0.8 MHz off) and every node guessed in the cal bench (no saving, and the operating point at
+fast process and 0 C lost).

@@ -348,10 +348,12 @@ operating point before the calibration transient fell back to the transient one 
 the transient's readings differ from the earlier run's in their fifth digit (the four nodes'
 peak-to-peak amplitudes by up to 3 uV); the SAR's last comparison went the other way. Not traced
 further. osc_offset read -0.210 MHz there (cal_centre 0.228 MHz), against -0.196 at code 102:
-the row sits at its limit, and the last bit decides it. osc_offset_fast_cold is listed in
-`signoff/pending` with both figures; the remaining parts at fast process (the midpoint at a
-higher kQ, -0.21 MHz at ff_hot, and the pull at a larger amplitude, -0.16 MHz) are where a fourth
-attempt would start.
+the row sat at its limit, and the last bit decided it. In the clean-clone CI run of commit
+5c7e6bf, with the calibration transient on the trapezoidal rule and the target count at 3186
+(`doc/notes/time_step.md`, and "Target" above), the SAR at ff and 0 C selected code 102 and
+osc_offset read -0.159 MHz (cal_centre 0.051 MHz): the row is met, 41 kHz inside its limit. The
+remaining parts at fast process (the midpoint at a higher kQ, -0.21 MHz at ff_hot, and the pull
+at a larger amplitude, -0.16 MHz) are where further margin would come from.
 
 ## Failure: three block benches lost their rows
 

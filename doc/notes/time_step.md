@@ -162,3 +162,24 @@ operating point took 2091 iterations and source stepping, against 5 with four to
 The common-mode and tone benches keep their plain start: the common-mode netlist's 2607 guesses
 made each Newton iteration cost about 3.7 s, so its first operating point took 18.8 s in 5
 iterations against about 20 s in 403 without them.
+
+## Failure: CI still over its CPU budget
+
+Cause: with every lever above, the clean-clone `.ci/run` of commit 5c7e6bf on two cores took
+346.7 CPU minutes and 177.4 minutes of wall time (README, "CPU budget", per-bench table). The
+transients' time points are fixed by their maximum steps, and each point costs the device
+evaluation of the whole filter, calibration blocks included. The short route alone took 151.2 CPU
+minutes against the architecture's 40: 15 cal runs of 6.7 to 10.9 minutes, each a 1.19 us
+transient at 100 ps (12091 points at tt), whose length is the amplitude loop's settling (0.56 us
+at tt) and the DAC's after the code step (0.34 us, five of its 66 ns time constants at ss_cold).
+The machine's speed moves every figure: a run of the same commit on the same two cores, cut off
+by a restart of the machine, logged each im3 run at 2.3 minutes at most, against 3.8 in the run
+above.
+
+Fix, not built yet: calibration blocks that settle sooner (a faster amplitude loop, a DAC that
+settles in fewer of its time constants or a smaller code step), which shortens the transient
+that every cal run carries; the model bench's transistor two-tone run only where a row reads it
+(tt; 3.6 minutes at each of ss_cold and ff_hot); the start-up, latch and kick decks merged
+behind one search; and the calibration blocks' device count (calosc, sq and sq_load are 314 of
+the filter's 1007 MOSFETs in every normal-mode run). The row `ci_cpu` in `signoff/pending`
+stays open.
