@@ -233,14 +233,14 @@ gm_main as drawn by `layout/gm_main.py` (plotted by `tools/plot_layout.py` from 
 
 These rows and parts are listed in `signoff/pending`:
 
-- cal_centre_mismatch: not measured at tt sample 5, the same run and cause as osc_amplitude_lo_mismatch (no second clock, so no line for resonator 2); the other seven samples 0.014 to 0.049 MHz
-- cell_im3_closed_corners: -74.69 dBc at ss_cold on the extracted gm_main (clean-clone CI run of 839fd2b; -79.43 at tt, -76.25 at ff_hot): the 2 MHz common-mode beat circulating through the closed resonator costs 5.8 dB there, no mend tried yet (doc/notes/cm_beat.md)
-- cell_im3_mismatch: -68.49 dBc at worst over the eight samples at tt on the extracted gm_main (clean-clone CI runs of 4935666 and 839fd2b, sample 2: four samples miss -75 dBc, -80.70 dBc at best; -65.5 dBc on the first-cut schematic): the spread follows node b's open low-frequency differential path in the bench (the other blocks' square terms carried to node b), not the cell's own null; three mends of the cell and the negres missed the row, the best -73.2 dBc with one sample missing (M7 and M9 at L 0.26 um with the negres re-nulled; doc/notes/cell_im3.md)
-- osc_amplitude_hi_mismatch: 40.8 mV at tt sample 2 (clean-clone CI run of fc565d4; 27.0 mV nominal, six of the seven samples that oscillated above 35 mV; 48.7 mV at sample 8 in the run of 839fd2b, before the added devices changed the draws): the peak detector balances at a current ratio of 1.125, where 1 mV of offset moves the amplitude about 10 %; three attempts on a shared loop and larger detector missed it, one left a resonator without oscillation (doc/notes/calosc.md)
-- osc_amplitude_lo_mismatch: not measured at tt sample 5, where resonator 2's oscillation did not start (0.022 mV a side against 32.2 mV on resonator 1 in the clean-clone CI run of 5c7e6bf; 0.009 mV in those of fc565d4 and b960753); the other seven samples 21.1 mV at least: cause not examined yet; the amplitude loop's detector balances at a current ratio of 1.125, which mismatch moves (doc/notes/calosc.md), and the logic's count checks, not built yet, are to flag such a calibration
+- cal_centre_mismatch: not measured at tt sample 5, the same run and cause as osc_amplitude_lo_mismatch (no second clock, so no line for resonator 2); the other seven samples 0.014 to 0.049 MHz (clean-clone CI run of 5c7e6bf)
+- cell_im3_closed_corners: -74.70 dBc at ss_cold on the extracted gm_main (clean-clone CI run of 5c7e6bf; -79.39 at tt, -76.61 at ff_hot; -74.69 in that of 839fd2b): the 2 MHz common-mode beat circulating through the closed resonator costs 5.8 dB there, no mend tried yet (doc/notes/cm_beat.md)
+- cell_im3_mismatch: -68.49 dBc at worst over the eight samples at tt on the extracted gm_main (clean-clone CI runs of 4935666, 839fd2b and 5c7e6bf, sample 2: four samples miss -75 dBc, -80.70 dBc at best; -65.5 dBc on the first-cut schematic): the spread follows node b's open low-frequency differential path in the bench (the other blocks' square terms carried to node b), not the cell's own null; three mends of the cell and the negres missed the row, the best -73.2 dBc with one sample missing (M7 and M9 at L 0.26 um with the negres re-nulled; doc/notes/cell_im3.md)
+- osc_amplitude_hi_mismatch: 40.8 mV at tt sample 2 (clean-clone CI runs of fc565d4 and 5c7e6bf; 27.0 mV nominal, six of the seven samples that oscillated above 35 mV; 48.7 mV at sample 8 in the run of 839fd2b, before the added devices changed the draws): the peak detector balances at a current ratio of 1.125, where 1 mV of offset moves the amplitude about 10 %; three attempts on a shared loop and larger detector missed it, one left a resonator without oscillation (doc/notes/calosc.md)
+- osc_amplitude_lo_mismatch: not measured at tt sample 5, where resonator 2's oscillation did not start (0.022 mV a side against 32.2 mV on resonator 1 in the clean-clone CI run of 5c7e6bf; 0.009 mV in those of fc565d4 and b960753); the other seven samples 21.1 mV at least: the start overshoot drives both of its cells' integrators to their rail, and with that sample's offsets their detectors out-draw the references at zero swing, so the tails stay cut (doc/notes/calosc.md, resonator 2 in sample 5); the logic's count checks, not built yet, are to flag such a calibration
 - osc_offset_mismatch: not measured at tt sample 5, the same run and cause as osc_amplitude_lo_mismatch; the other seven samples -0.112 to +0.024 MHz (clean-clone CI run of 5c7e6bf; -0.084 to +0.034 in that of b960753)
-- res_match_mismatch: 0.15 to 3.28 MHz over the eight samples, six above 0.6 MHz (clean-clone CI run of fc565d4; 0.06 to 1.68 MHz in the run of 839fd2b, another draw): the same draws; the fix comes with every block drawn
-- ripple_mismatch: 2.22 dB at worst over the eight samples at tt (sample 6, clean-clone CI run of fc565d4; 0.44 dB at best, two samples above 1 dB; 1.13 dB at worst in the run of 839fd2b, another draw): the resonators' own frequencies differ by the samples' draws of gm_main and negres, which the drawn blocks' matching is to hold
+- res_match_mismatch: 0.15 to 3.28 MHz over the eight samples, six above 0.6 MHz (clean-clone CI runs of fc565d4 and 5c7e6bf; 0.06 to 1.68 MHz in the run of 839fd2b, another draw): the same draws; the fix comes with every block drawn
+- ripple_mismatch: 2.22 dB at worst over the eight samples at tt (sample 6, clean-clone CI runs of fc565d4 and 5c7e6bf; 0.44 dB at best, two samples above 1 dB; 1.13 dB at worst in the run of 839fd2b, another draw): the resonators' own frequencies differ by the samples' draws of gm_main and negres, which the drawn blocks' matching is to hold
 - tune_ctrl: the tuning logic (FSM and window, both-edge counters, SAR, count checks, load and short calibration), its self-checking Icarus bench, its reset test, its planted logic fault and the stock OpenROAD flow script are not built yet
 - hacif_tuned: the top level with vdac, the V_ctr selector and tune_ctrl through d_cosim, its assembled short calibration at tt, its wiring fault (code bus reversed) and its normal-mode supply current row are not built yet
 - calibrate: whole calibrations on transistors with the product's window (make calibrate) are not run yet

@@ -213,3 +213,32 @@ with a loop in each cell and the larger detector and mirrors, the b cell's tail 
 a cell's regulated. The cell stays as it is until a detector with more gain at 25 mV (a
 preamplifier before the detector, or the detector's reference taken at a larger ratio from an
 amplified swing) holds the amplitude; the row stands in `signoff/pending` with its figure.
+
+## Failure: resonator 2 does not oscillate in mismatch sample 5
+
+In the clean-clone CI runs of fc565d4, b960753 and 5c7e6bf, resonator 2 in sample 5 at tt read
+0.009 to 0.022 mV a side in the second window, against 32.2 mV on resonator 1. This left the three
+calibration rows over the samples without a value. The CI run's deck for that sample (5c7e6bf) was
+run again by hand, unchanged except that it also saved each calosc cell's inner nets and stopped after
+the calibration transient (ngspice, one thread, 2026-12-25). It shows the following:
+
+| time | resonator 2, differential peak-to-peak | h of xoa2, xob2 | dd - r of xoa2, xob2 |
+|---|---|---|---|
+| 0.10 us | 347 mV | 0.16, 0.07 V | -88, -102 mV |
+| 0.30 us | 73 mV | 0.03, 0.02 V | -4.6, -12.6 mV |
+| 0.60 us | 2.8 mV | 0.06, 0.03 V | -1.2, -8.2 mV |
+| 1.18 us | 0.04 mV | 0.09, 0.04 V | -1.3, -8.2 mV |
+
+Cause: every cell's start overshoot, about 350 mV peak to peak by 0.1 us, pulls its integrator
+output h to near 0 V. That cuts the tail (ct at 0 V). In both cells of resonator 2, the detector's
+PMOS diode then still sits below the reference's (dd below r) as the swing dies: with this
+sample's draws, the detector, reference and mirror offsets exceed the 12.5 % margin that the
+1.125 ratio leaves at zero swing. The integrator input c stays at 0.35 to 0.45 V, and h never
+rises again. This is a stable state with the tails off. In resonator 1 the same happened to xoa1
+(h 0.02 V at the end), and xob1 alone kept the oscillation (h 0.64 V).
+
+Fix, not built yet: a wider margin at zero swing than the ratio's 12.5 %, through a detector with
+more gain at 25 mV, as above, so that the balance sits at a larger current ratio. A start-up
+that does not drive the integrators to their rail would also help. A larger detector alone was tried
+(table above): sample 5 then took 1.48 us to start. The logic's count checks, not built yet, are
+to flag such a calibration (err, old code kept).
