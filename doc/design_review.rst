@@ -4,7 +4,7 @@ HACIF design review
 The plan was reviewed before design by reading and arithmetic, and the plan was fixed. A
 second reading added the cases R10 to R12, a reading of the landed benches R13 to R17, and the
 first corner runs R18 to R20; R21 and R22 came with the time step and the layout. The self-tuning
-plan was reviewed the same way (T1 to T5), and the landing of its analog side (V1 to V9). Each
+plan was reviewed the same way (T1 to T5), and the landing of its analog side (V1 to V10). Each
 row names the failing case, its severity, the
 fix, and the bench, row or run that covers it. "Pending" rows are listed in ``signoff/pending``.
 
@@ -380,4 +380,9 @@ fix, and the bench, row or run that covers it. "Pending" rows are listed in ``si
        minutes in the README's CPU budget. Not met yet: the short route took 151.2, the filter
        benches 122.2, the block benches 40.5 and the model 36.4.
      - The same run and pending line as V5.
-
+   * - V10
+     - At slow process, 1.08 V and 80 C the V_ctr range fails to centre some mismatch samples,
+       and the README called rows met over samples run at tt alone.
+     - minor
+     - README and pending say so.
+     - ``cal_coarse`` in ``signoff/pending``.

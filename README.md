@@ -117,8 +117,9 @@ in the other samples the oscillators' amplitude passes 35 mV in six (`doc/notes/
 ripple and resonator match over the mismatch samples wait for the drawn blocks' matching. The
 oscillation's offset from the normal-mode centre is within 0.2 MHz at every corner and crossing
 (`doc/notes/calibration.md`, "Parts of the offset"). The filter's own rows of
-the specification are met at every corner and sample. The others are met, among them the
-closed-loop common-mode step overshoot (7.0 % at worst against 18 %), the model's own IM3 at tt
+the specification are met at tt, ss_cold and ff_hot, and IM3 over the eight mismatch samples at
+tt. The others are met, among them the closed-loop common-mode step overshoot (7.0 % at worst
+against 18 %), the model's own IM3 at tt
 (-48.83 dBc against -40, the row of the second planted circuit fault), the search error of every
 filter bench from two measured -3 dB edges (at most 0.0095 MHz), the IM3 bench's tone gains
 against its small-signal gain (0.31 dB at worst) and the 80 MHz gain after a forced latch with
@@ -181,7 +182,9 @@ the finished run in `build/signoff/hacif` (`tools/datasheet.py`; `COMMIT=` names
 
 The filter's own mismatch moves its centre by about 1.9 MHz (one sigma) at a fixed V_ctr, so a
 replica oscillator or a fixed V_ctr cannot hold the 0.4 MHz of the specification: HACIF measures
-the filter itself. A calibration runs in four steps:
+the filter itself. At slow process, 1.08 V and 80 C the V_ctr range fails to centre some
+mismatch samples until the coarse step is built (`signoff/pending`, cal_coarse). A calibration
+runs in four steps:
 
 1. calen high moves both supply rails of gm_in, g12 and g21 and every net behind them to vcm, so
    that none of their devices has a drain-source voltage: no current and no transconductance

@@ -244,7 +244,7 @@ These rows and parts are listed in `signoff/pending`:
 - tune_ctrl: the tuning logic (FSM and window, both-edge counters, SAR, count checks, load and short calibration), its self-checking Icarus bench, its reset test, its planted logic fault and the stock OpenROAD flow script are not built yet
 - hacif_tuned: the top level with vdac, the V_ctr selector and tune_ctrl through d_cosim, its assembled short calibration at tt, its wiring fault (code bus reversed) and its normal-mode supply current row are not built yet
 - calibrate: whole calibrations on transistors with the product's window (make calibrate) are not run yet
-- cal_coarse: the 2-bit coarse node-capacitance step, and the calibrated centring at both crossings over the mismatch samples, are not built yet
+- cal_coarse: the 2-bit coarse node-capacitance step is not built yet. Without it the V_ctr range fails to centre some mismatch samples at slow process, 1.08 V and 80 C, where the nominal filter already needs V_ctr 0.975 V and code 7 (ac bench, run of 5c7e6bf). The calibrated centring at both crossings over the mismatch samples is not built yet.
 - cal_drift: the held code's centre drift per C and per V of supply, the DAC's coefficients that follow the filter, and the datasheet's recalibration rule are not built yet
 - cal_model: the oscillation mode, the DAC and the SAR in the Python model, and the model's calibrated centre against the short route's, are not built yet
 - drawn_blocks: gm_in, gm_cpl, negres, cmfb, bias, calosc, sq, sq_load, vdac and vsel are simulated from their schematics; their layouts, DRC, LVS and extraction are not built yet
