@@ -137,7 +137,9 @@ netlists of that run show gm_main extracted in every instance (58 devices a cell
 other blocks as simulated from their SPICE. The datasheet (`make datasheet`) is generated from
 that run; its cells of the calibration rows over the mismatch samples read "no figure" in every
 sample, since the run gave those rows no value (sample 5 stopped them), though the other seven
-samples printed theirs (above). Each block's shortest bench and the filter's AC bench were also run once at
+samples printed theirs (above). The clean-clone CI run of 37f3d9b (documents changed alone)
+ended SIGNOFF OPEN with the same failing rows, and the datasheet written from it has every figure
+of the committed one. Each block's shortest bench and the filter's AC bench were also run once at
 the crossings of supply with process and temperature and of passives with transistors
 (`doc/crossings.md`, `make crossings`, on commit 6d80b01, before the calibration blocks; those
 blocks are not in that table yet).
@@ -262,7 +264,11 @@ machine's speed moves this figure: a clean-clone run of the same commit on the s
 cut off by a restart of the machine about 38 minutes in, logged each im3 run at 2.3 minutes at
 most against 3.8 here, and the eight-core runs of 9d9f991 (360.2 CPU minutes, 55.2 of wall
 time), b960753 (330.8) and 0e339dc (336.2), with eight runs at a time and before the levers of
-`doc/notes/time_step.md`, read the im3 bench at tt in 2.9 minutes.
+`doc/notes/time_step.md`, read the im3 bench at tt in 2.9 minutes. The last whole run, on a
+clean clone of commit 37f3d9b (documents changed alone since 5c7e6bf) with an empty HOME on all
+eight of the machine's cores with nothing else running, 2026-12-26, took 202.3 CPU minutes (user
+200.9, system 1.4) and 31.1 minutes of wall time and ended SIGNOFF OPEN: still over the 200, and
+not a two-core measurement.
 
 Minutes of each bench's runs inside the run above (two runs at a time, one ngspice thread each,
 so about one CPU each; each run's time from its deck to its last output; the model's and the

@@ -248,5 +248,5 @@ These rows and parts are listed in `signoff/pending`:
 - cal_drift: the held code's centre drift per C and per V of supply, the DAC's coefficients that follow the filter, and the datasheet's recalibration rule are not built yet
 - cal_model: the oscillation mode, the DAC and the SAR in the Python model, and the model's calibrated centre against the short route's, are not built yet
 - drawn_blocks: gm_in, gm_cpl, negres, cmfb, bias, calosc, sq, sq_load, vdac and vsel are simulated from their schematics; their layouts, DRC, LVS and extraction are not built yet
-- defined_states: review V1 not closed: in the clean-clone CI run of 5c7e6bf the filter benches at tt, ss_cold and ff_hot, at both supply crossings and over the mismatch samples found every operating point without ngspice's transient fallback, but osc_margin still fell back once at ss_cold and ff_hot (its first operating point, cause not found), and cal once at ff_hot and 0 C (the operating point before its calibration transient) and once at mismatch sample 5, where the guide fitted to the corners does not reach (doc/notes/defined_states.md)
-- ci_cpu: review V5 and V9: the whole .ci/run took 346.7 CPU minutes and 177.4 minutes of wall time on two cores (clean-clone run of 5c7e6bf, SIGNOFF OPEN) against 200 CPU minutes and CI's 120 minutes; by the architecture's split the short route took 151.2 against 40, the filter benches 122.2 against 95, the block benches 40.5 against 20 and the model 36.4 against 15; the calibration transient's length is set by the amplitude loop's and the DAC's settling (README, CPU budget; doc/notes/time_step.md)
+- defined_states: review V1 not closed: in the clean-clone CI run of 5c7e6bf the filter benches at tt, ss_cold and ff_hot, at both supply crossings and over the mismatch samples found every operating point without ngspice's transient fallback, but osc_margin still fell back once at ss_cold and ff_hot (its first operating point, cause not found), and cal once at ff_hot and 0 C (the operating point before its calibration transient) and once at mismatch sample 5, where the guide fitted to the corners does not reach, and the model's block bench once at ss_cold, at the first point (-1) of its DC sweep, far from the operating point it starts from (clean-clone CI run of 37f3d9b; doc/notes/defined_states.md)
+- ci_cpu: review V5 and V9: the whole .ci/run took 346.7 CPU minutes and 177.4 minutes of wall time on two cores (clean-clone run of 5c7e6bf, SIGNOFF OPEN) against 200 CPU minutes and CI's 120 minutes, and 202.3 CPU minutes on eight cores in the clean-clone run of 37f3d9b; by the architecture's split the short route took 151.2 against 40, the filter benches 122.2 against 95, the block benches 40.5 against 20 and the model 36.4 against 15; the calibration transient's length is set by the amplitude loop's and the DAC's settling (README, CPU budget; doc/notes/time_step.md)

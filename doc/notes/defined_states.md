@@ -174,3 +174,14 @@ supply crossings ran without a fallback or a stepping (1.32 V: 304 CPU seconds; 
 blocks without the top level, fell back in mismatch samples 2, 3, 4 and 7 of the CI run; with the
 guide's fitted values and the cut-cell controls guessed on its own nets, its nine runs at tt
 (nominal and eight samples) ran without a fallback and gave the same resonances.
+
+## The model's block bench at the slow corner
+In the clean-clone CI run of 37f3d9b (its decks are those of 5c7e6bf) the model's block
+bench at ss_cold and the found V_ctr fell back to the transient operating point once; tt, ff_hot
+and every V_ctr point of the tuning curve did not. A scratch rerun of that run's deck, unbuffered
+and with each analysis marked, places it at the first point of the DC sweep (`vsw` at -1, the
+end of the swept range), not at the bench's own `op`, which converges by Newton from the
+netlist's operating point (`model/blocks.py`). Cause, as far as examined: the sweep starts at its
+far end, away from the operating point that its node guesses describe; nothing further was run.
+Fix, not built or tried yet: sweep from 0 outward in two halves, so that each starts from the
+operating point.
